@@ -1,0 +1,44 @@
+* reenable: EN rises while the crystal still rings (a second review, case 1). Firmware
+* dropped EN for about 50 us; the crystal decays with 2 Ls/Rs = 315 us, so XG still swings
+* about 0.47 Vpp, now around 0 V (VGB was clamped low and XG followed through RB). At
+* t_en, EN rises: VGB and XG's DC recover, the buffer may toggle at once, but the
+* sequencer's count is held in reset until WAKE (santos_bias's wake timer), so the gate
+* opens only on a settled bias. Own row reenable_duty: reenable.duty_pct 45..55 from the
+* first gated cycle; gated_cycles and runts as in the run bench.
+* Preset as in benches/run.sp (VPRE charges Cs during the operating point), here with the
+* analog off: 225 V on Cs gives about 0.47 Vpp at XG (200 V gave 0.418). WAKE comes 12 to
+* 26 us after EN over the corners (benches/wake.sp), READY 13 us later: 44 us leaves more
+* than 50 gated cycles.
+.param vdd=1.8 fast=0 vcs0=225 t_en=1u t_stop=44u
+
+.include ../ip/santos_xo.spice
+.include seq_ams.spice
+
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vdd}
+* EN from the chip's logic: a 1 ns edge through an hd buffer's 1 kohm.
+VEN en_s 0 pwl(0 0 {t_en} 0 {t_en+1n} {vdd})
+REN en_s en 1k
+VFAST fast_s 0 {fast*vdd}
+RFAST fast_s fast 1k
+
+XDUT vdda 0 xg en hold boost clk_raw wake santos_xo
+XSEQ vddd 0 clk_raw en fast wake clk_out ready boost hold santos_seq_ams
+CLCLK clk_out 0 50f
+CLRDY ready 0 10f
+
+CP xg 0 5p
+CPIN xg 0 1p
+CS xg xm1 10f
+VPRE xm1 xm2 pwl(0 {-vcs0} 10p 0)
+LS xm2 xm3 6.3m
+RS xm3 0 40
+
+.option method=trap
+.tran 0.5n {t_stop} 0 0.5n
+.control
+save xg clk_raw clk_out ready en wake
+run
+wrdata reenable.txt v(xg) v(clk_raw) v(clk_out) v(ready) v(en) v(wake)
+.endc
+.end

@@ -1,0 +1,22 @@
+* rlc_negres_tran: test fixture of tools/measure.py (never part of the IP).
+* The specification's crystal motional arm (LS, CS, RS) in series with an ideal
+* negative resistor -RN and a series capacitor CL; the loop is a series RLC, so
+* its oscillation grows as exp(sigma t), sigma = (RN - RS) / (2 LS) exactly.
+* LS, CS resonate at 20.05 MHz; CL = 10 pF pulls that up by CS/(2 CL) = 5e-4.
+* RN - RS = 1000 ohm: sigma = 7.94e4 1/s, a time constant of 252 cycles, so
+* 1000 cycles (50 us) grow the swing 53-fold.
+.param ls=6.3e-3 cs=10e-15 rs=40 rn=1040 cl=10e-12
+* the small start: 10 mV across CS (uic), far above vntol = 1 uV
+L1 0 a {ls}
+CS a b {cs} ic=10m
+RS b c {rs}
+RN c d {-rn}
+CL d 0 {cl}
+.options method=trap
+.control
+* trapezoidal integration (Gear damps a high-Q crystal); maximum step 0.25 ns,
+* 1/200 of the period: trap's growth-rate error is about (w h)^2/4 = 2.5e-4
+tran 0.25n 50u 0 0.25n uic
+wrdata rlc_negres_tran.txt v(a)
+.endc
+.end

@@ -1,0 +1,113 @@
+#!/usr/bin/env python3
+"""idd: the regulated swing on transistors and the supply current there (row idd_run).
+
+A command bench for signoff: each run is the whole analog circuit at normal speed
+(BOOST low) with the crystal preset to a swing (as in benches/run.sp); after the
+regulator's RC node has settled (2 us) the envelope's growth rate sigma is fitted over
+2..7 us (tools/measure.py). sigma falls as the swing rises; bisection on the preset
+finds the swing where sigma = 0, the swing that the amplitude loop holds (review R4:
+the regulated swing found on transistors). The supply current of VDDA, averaged over
+the same window, is interpolated there.
+
+Uses $SIGNOFF_HEADER (models, temperature, vdd) and $SIGNOFF_NETLIST (the cells) in its
+own decks, in $SIGNOFF_DIR; prints swing_vpp, idd_ua and the runs it made. Exits
+non-zero if a run fails or the bracket does not hold a sign change.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import measure as m  # noqa: E402
+
+F0 = 20e6
+WINDOW = (2e-6, 7e-6)
+VCS0_PER_VPP = 430.0   # preset voltage on Cs for 1 Vpp at XG (benches/run.sp: 172 V for 0.40 Vpp at tt)
+
+BODY = """
+.include {root}/ip/santos_xo.spice
+VDDA vdda 0 {{vdd}}
+VEN en_s 0 {{vdd}}
+REN en_s en 1k
+VLO lo_s 0 0
+RHOLD lo_s hold 1k
+RBOOST lo_s boost 1k
+XDUT vdda 0 xg en hold boost clk_raw wake santos_xo
+CCLK clk_raw 0 15f
+CWAKE wake 0 5f
+CP xg 0 5p
+CPIN xg 0 1p
+CS xg xm1 10f
+VPRE xm1 xm2 pwl(0 {vneg} 10p 0)
+LS xm2 xm3 6.3m
+RS xm3 0 40
+.ic v(xdut.xbias.gsw)={{vdd}}
+.option method=trap
+.tran 0.5n {t_stop} 0 0.5n
+.control
+save xg vdda#branch
+run
+meas tran i_vdda avg i(vdda) from={t_from} to={t_to}
+print i_vdda
+wrdata xg.txt v(xg)
+.endc
+.end
+"""
+
+
+def simulate(folder, vcs0):
+    """One preset run; returns (mean swing Vpp, sigma 1/s, mean supply current A)."""
+    folder.mkdir(parents=True, exist_ok=True)
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    deck = folder / "idd.sp"
+    deck.write_text(f"* idd preset vcs0 = {vcs0:.1f} V\n{header}\n{cells}\n" + BODY.format(
+        root=ROOT, vneg=-vcs0, t_stop=WINDOW[1], t_from=WINDOW[0], t_to=WINDOW[1]))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / "idd.log").write_text(done.stdout + done.stderr)
+    errors = [line for line in done.stdout.splitlines() if line.lower().startswith(("error", "fatal"))]
+    m.ensure(done.returncode == 0 and not errors, f"ngspice failed in {folder}: {errors[:2]}")
+    current = [line.split("=")[1] for line in done.stdout.splitlines() if line.startswith("i_vdda =")]
+    m.ensure(len(current) == 1, f"no supply current in {folder}/idd.log")
+    data = m.read_wrdata(folder / "xg.txt", ["xg"])
+    t_env, vpp = m.envelope(data["time"], data["xg"], F0)
+    sigma = m.growth_rate(t_env, vpp, *WINDOW)
+    inside = (t_env >= WINDOW[0]) & (t_env <= WINDOW[1])
+    return float(np.mean(vpp[inside])), sigma, -float(current[0])
+
+
+def main():
+    base = Path(os.environ["SIGNOFF_DIR"])
+    runs = []
+
+    def at(vpp):
+        runs.append((vpp, *simulate(base / f"run{len(runs)}", vpp * VCS0_PER_VPP)))
+        print(f"preset {vpp:.4f} Vpp: swing {runs[-1][1]:.4f} Vpp, sigma {runs[-1][2]:.4g} 1/s, "
+              f"idd {runs[-1][3] * 1e6:.2f} uA")
+        return runs[-1][2]
+
+    low, high = 0.35, 0.95
+    m.ensure(at(low) > 0 and at(high) < 0, "the envelope does not grow at 0.35 Vpp and decay at 0.95 Vpp")
+    for _ in range(6):
+        mid = (low + high) / 2
+        if at(mid) > 0:
+            low = mid
+        else:
+            high = mid
+    # The two runs nearest the sign change, one on each side: interpolate to sigma = 0.
+    grow = max((r for r in runs if r[2] > 0), key=lambda r: r[0])
+    decay = min((r for r in runs if r[2] <= 0), key=lambda r: r[0])
+    w = grow[2] / (grow[2] - decay[2])
+    m.figure("swing_vpp", grow[1] + w * (decay[1] - grow[1]))
+    m.figure("idd_ua", 1e6 * (grow[3] + w * (decay[3] - grow[3])))
+    m.figure("sigma_low_per_s", runs[0][2])
+    m.figure("sigma_high_per_s", runs[1][2])
+
+
+if __name__ == "__main__":
+    m.main(main)

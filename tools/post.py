@@ -1,0 +1,159 @@
+#!/usr/bin/env python3
+"""Post scripts of the santos benches: read what a deck wrote with wrdata in its run
+folder ($SIGNOFF_DIR, or the folder given) and print its figures as `name = number`.
+
+    python3 tools/post.py BENCH [FOLDER]
+
+Every figure comes from tools/measure.py; a missing file or a measure that can't be
+taken exits non-zero with its message (never a zero figure).
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure as m  # noqa: E402
+
+F0 = 20e6
+
+
+def negres(folder):
+    data = m.read_wrdata(folder / "negres.txt", ["xgn", "xgf"])
+    f = data["frequency"]
+    one = np.ones_like(f)
+    m.figure("rneg_normal_ohm", m.rneg_from_ac(f, data["xgn"], one, F0))
+    m.figure("rneg_fast_ohm", m.rneg_from_ac(f, data["xgf"], one, F0))
+    m.figure("xg_reactance_normal_ohm", m.reactance(f, data["xgn"], one, F0))
+
+
+def run(folder):
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    d = m.read_wrdata(folder / "run.txt", ["xg", "clk_raw", "clk_out", "ready", "en", "ena", "wake"])
+    t = d["time"]
+    up_raw, _ = m.edges(t, d["clk_raw"], vdd / 2)
+    m.ensure(len(up_raw) > 10, f"CLK_RAW made {len(up_raw)} rising edges")
+    period = float(np.median(np.diff(up_raw)))
+    t_wake = m.edges(t, d["wake"], vdd / 2)[0]
+    t_ready = m.edges(t, d["ready"], vdd / 2)[0]
+    m.ensure(len(t_wake) >= 1, "WAKE never rose")
+    m.ensure(len(t_ready) >= 1, "READY never rose")
+    m.figure("t_ready_us", t_ready[0] * 1e6)
+    m.figure("edges_to_ready", np.count_nonzero((up_raw > t_wake[0]) & (up_raw < t_ready[0])))
+    cycles, runts = m.gated_cycles(t, d["clk_out"], vdd, period)
+    m.figure("gated_cycles", cycles)
+    m.figure("runts", runts)
+    up_out, down_out = m.edges(t, d["clk_out"], vdd / 2)
+    m.ensure(len(up_out) >= 2, "CLK_OUT never ran")
+    worst, mean, _ = m.duty(t, d["clk_out"], vdd, t_from=up_out[0])
+    m.figure("duty_pct", worst)
+    m.figure("duty_mean_pct", mean)
+    # R8: EN falls just after a CLK_RAW rising edge; the last pulse must be whole (a runt
+    # above makes gated_cycles 0) and the analog enable must follow within the EN delay.
+    t_en = m.edges(t, d["en"], vdd / 2)[1]
+    t_ena = m.edges(t, d["ena"], vdd / 2)[1]
+    m.ensure(len(t_en) >= 1 and len(t_ena) >= 1, "EN or the analog enable never fell")
+    m.figure("en_off_ns", (t_ena[0] - t_en[0]) * 1e9)
+    m.figure("last_pulse_ns", (down_out[-1] - up_out[-1]) * 1e9)
+    m.figure("period_ns", period * 1e9)
+    t_env, vpp = m.envelope(t, d["xg"], F0)
+    m.figure("xg_vpp_start", vpp[0])
+    m.figure("xg_vpp_end", vpp[t_env < t_en[0]][-1])
+
+
+def settle_time(t, v, t0, band):
+    """Time after t0 from which v stays within band of its final value (the mean of its
+    last microsecond), v first smoothed over one 20 MHz period."""
+    v = m.running_mean(t, v, 1.0 / F0)
+    final = float(np.mean(v[t >= t[-1] - 1e-6]))
+    outside = np.flatnonzero(np.abs(v - final) > band)
+    m.ensure(len(outside) == 0 or t[outside[-1]] < t[-1] - 2e-6,
+             f"still outside +-{band:g} of {final:g} within the last 2 us of the run")
+    return max(0.0, (t[outside[-1]] if len(outside) else t[0]) - t0)
+
+
+def wake(folder):
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    d = m.read_wrdata(folder / "wake.txt", ["xg", "en", "wake", "iref", "bufin"])
+    t = d["time"]
+    t_en = m.edges(t, d["en"], vdd / 2)[0]
+    m.ensure(len(t_en) == 1, "EN did not rise once")
+    m.figure("bias_settle_us", 1e6 * settle_time(t, d["iref"], t_en[0], 1e-3))
+    m.figure("buf_settle_us", 1e6 * settle_time(t, d["bufin"], t_en[0], 5e-3))
+    t_wake = m.edges(t, d["wake"], vdd / 2)[0]
+    m.ensure(len(t_wake) >= 1, "WAKE never rose")
+    m.figure("wake_us", 1e6 * (t_wake[0] - t_en[0]))
+    # R11: the swing that the enable step leaves on XG, once XG's DC has settled (last 5 us).
+    t_env, vpp = m.envelope(t, d["xg"], F0)
+    m.figure("kick_mvpp", 1e3 * float(np.mean(vpp[t_env >= t[-1] - 5e-6])))
+
+
+def dead(folder):
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    d = m.read_wrdata(folder / "dead.txt", ["xg", "clk_raw", "clk_out", "ready", "wake"])
+    t = d["time"]
+    m.ensure(len(m.edges(t, d["wake"], vdd / 2)[0]) >= 1, "WAKE never rose, so the sequencer was never released")
+    for name in ("clk_raw", "clk_out", "ready"):
+        m.figure(f"{name}_edges", sum(len(e) for e in m.edges(t, d[name], vdd / 2)))
+
+
+def reg_detect(folder):
+    rows = [line.split()[1:] for line in (folder / "run.log").read_text().splitlines() if line.startswith("detect ")]
+    m.ensure(len(rows) >= 4, f"run.log holds {len(rows)} detect lines, need 4")
+    step, i5, idet, ith, itail = np.array(rows, float).T
+    vpp = []
+    for k in step.astype(int):
+        d = m.read_wrdata(folder / f"detect{k}", ["xg"])
+        t_env, env = m.envelope(d["time"], d["xg"], F0)
+        vpp.append(float(np.mean(env[t_env >= 3e-6])))
+    vpp = np.array(vpp)
+    level, tail = float(ith[-1]), float(np.mean(np.abs(itail)))
+    m.figure("r", level / tail)
+    above = np.flatnonzero(i5 >= level)
+    m.ensure(len(above) > 0 and above[0] > 0, f"mean I5 never crosses ITH = {level:g} uA in the sweep")
+    k = above[0]
+    w = (np.log(level) - np.log(i5[k - 1])) / (np.log(i5[k]) - np.log(i5[k - 1]))
+    m.figure("threshold_vpp", float(np.exp(np.log(vpp[k - 1]) + w * (np.log(vpp[k]) - np.log(vpp[k - 1])))))
+    m.figure("detect_slope", float((np.log(i5[k]) - np.log(i5[k - 1])) / (np.log(vpp[k]) - np.log(vpp[k - 1]))))
+    for v, i in zip(vpp, i5):
+        print(f"detector: XG {v:.4f} Vpp, mean I5 {i:.4f} uA")
+
+
+def reenable(folder):
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    d = m.read_wrdata(folder / "reenable.txt", ["xg", "clk_raw", "clk_out", "ready", "en", "wake"])
+    t = d["time"]
+    t_en = m.edges(t, d["en"], vdd / 2)[0]
+    t_ready = m.edges(t, d["ready"], vdd / 2)[0]
+    m.ensure(len(t_en) == 1 and len(t_ready) >= 1, "EN did not rise once, or READY never rose")
+    up_raw, _ = m.edges(t, d["clk_raw"], vdd / 2)
+    period = float(np.median(np.diff(up_raw[up_raw > t_ready[0]])))
+    cycles, runts = m.gated_cycles(t, d["clk_out"], vdd, period)
+    m.figure("gated_cycles", cycles)
+    m.figure("runts", runts)
+    up_out, _ = m.edges(t, d["clk_out"], vdd / 2)
+    m.ensure(len(up_out) >= 2, "CLK_OUT never ran")
+    worst, mean, _ = m.duty(t, d["clk_out"], vdd, t_from=up_out[0])
+    m.figure("duty_pct", worst)
+    m.figure("duty_mean_pct", mean)
+    m.figure("t_ready_us", 1e6 * (t_ready[0] - t_en[0]))
+    m.figure("clk_raw_edges_before_wake", int(np.count_nonzero(up_raw < m.edges(t, d["wake"], vdd / 2)[0][0])))
+    t_env, vpp = m.envelope(t, d["xg"], F0)
+    m.figure("xg_vpp_at_enable", float(np.interp(t_en[0], t_env, vpp)))
+    m.figure("xg_vpp_at_gate", float(np.interp(up_out[0], t_env, vpp)))
+
+
+BENCHES = {"negres": negres, "reenable": reenable, "run": run, "wake": wake, "dead": dead, "reg_detect": reg_detect}
+
+
+def main():
+    if len(sys.argv) not in (2, 3) or sys.argv[1] not in BENCHES:
+        sys.exit(f"usage: post.py {{{'|'.join(BENCHES)}}} [FOLDER]")
+    folder = Path(sys.argv[2] if len(sys.argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
+    m.main(lambda: BENCHES[sys.argv[1]](folder))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,92 @@
+# Design notes
+
+Each design failure met while building santos, with its cause and its fix. Figures name
+the run that made them; all are schematic (no block is drawn yet) at tt, 1.8 V, 27 C
+unless a corner is named.
+
+## Measured at tt (first whole circuit)
+
+| figure | value | run |
+|---|---|---|
+| Rneg, normal speed (start-up bias) | 184 ohm | `make negres` (signoff sim negres, tt), schematic |
+| Rneg, fast-start | 213 ohm | same run |
+| regulated swing at XG, on transistors | see idd below | `make idd` (tools/idd.py: the preset swing where the envelope neither grows nor decays) |
+| running current, regulated, normal speed | see idd below | same run |
+| power-down current, 125 C, 1.98 V | 3.6 nA (tt), 4.1 nA (ff) | `make pd` (signoff sim pd), schematic |
+| qualification swing (first CLK_RAW edge) | see buf_qual below | `make buf_qual` |
+
+The figures of the last full sign-off run stand in README.md's table.
+
+## Failures and fixes
+
+### Bias (santos_bias)
+- **Start-up injector stuck on.** The PTAT cell ran at 2.76 uA whatever RP was: the
+  start-up's pull-up (0.42/8 um PMOS with 1.8 V on its gate) matched the sense device, so
+  SU sat at 0.67 V and the injector fed VP. Fix: pull-up 0.42/20 um, sense device 4/0.5 um;
+  SU now sits near 0 V once the cell runs, and RP sets Ip (1.0 uA at 230 um).
+- **Mirror ratios off by 22 % (model bins).** A 20 um PMOS copying a 4 um diode gave 3.9
+  instead of 5 uA: the kit's models are binned by width. Fix: every ratio is drawn as units
+  of one width (m = 5 of 4 um).
+- **Spurious current of the kit's p-well/deep n-well diode.** `sky130_fd_pr__model__parasitic__diode_pw2dn`
+  drew about 0.33 uA at 0.5 V in ngspice (a test with an ideal 225 kohm and 2 uA), which
+  lifted VGB's replica source from 0.45 to 0.76 V and VGB to 1.47 V. Fix: the junction
+  stands as its capacitance (an estimate beside the wire loads) in santos_bias and santos_core.
+- **No room for a VGS/R reference.** A Vth-referenced cell stacks VSG(p) + VDS + VGS(n):
+  1.19 + 0.1 + 0.62 V at ss, -40 C, 0.1 uA/um (pfet_01v8's |VTH| is about 1.05 to 1.15 V),
+  more than 1.62 V. Fix: one self-biased PTAT cell; ITAIL = Ia - VGS(MA)/R0 from a diode and
+  resistor in parallel, ITH a copy of Ip/2. r = ITH/ITAIL falls with temperature (0.66, 0.51,
+  0.42 at -40, 27, 125 C in a first op run of santos_bias), the resistor corner cancels.
+- **EN delay too short at ff_cold.** 207 ns with RD = 500 kohm (signoff sim endelay, ff_cold)
+  against the 200 ns that the stop synchroniser needs. Fix: 700 kohm: 283 ns at ff_cold,
+  388 ns at tt, 534 ns at ss_hot.
+- **Wake timer three times too fast.** A 0.42/8 um PMOS copied 80 nA where W/L against the
+  4/2 um diode says 26 nA (narrow-width bin); WAKE came 7.7 us after EN. Fix: two in series,
+  WAKE at 12 to 26 us over the corners (signoff sim wake).
+
+### Regulator (santos_reg)
+- **PMOS pair did not regulate.** The first cut used a PMOS Vittoz pair (gates on ground,
+  for headroom). In a transient from 0.74 Vpp the envelope still grew (sigma +4200 1/s): the
+  kit's pfet_01v8 reaches gm/ID of only about 17 (n UT about 60 mV), its peaks left weak
+  inversion, and mean I5 reached 0.25 uA against ITH = 0.9 uA. Fix: an NMOS pair (n UT 48 mV
+  measured at the operating point), K = 8, gate bias from the IREF node (MD's VGS), averaging
+  on a PMOS diode with 4 pF.
+- **Attenuation much stronger than planned.** CC 62 fF over CA 30 fF gave alpha 0.37, not 0.6:
+  M5's gate and RATT's body add about 80 fF. Fix: no CA, CC 200 fF: alpha 0.71.
+- **Ports not connected.** santos_reg's ports ITAIL and ITH were declared but the netlist used
+  internal names (VSRC, DTH), so ITH read 0 in the first operating point. Fix: the nodes are
+  the ports.
+- **Known coupling, kept for now:** M4's gate sits on the IREF node; when IDET takes all of
+  IREF (swing far above regulation) the node falls, the tail leaves saturation and mean I5
+  stops rising (reg_detect: flat at 0.69 uA above 0.74 Vpp). The core is off there anyway.
+
+### Sequencer (santos_seq)
+- **CLK_OUT unknown after reset while CLK_RAW is high.** The gate latch had no reset and is
+  transparent only while CLK_RAW is low; the run bench starts with the analog running and
+  CLK_RAW high, so CLK_OUT sat at mid-rail (unknown) until CLK_RAW first fell, and the runt
+  count failed osc at ss_cold and ss_hot (signoff sim run). Fix: wake low clears the latch
+  too. wake falls only after the analog enable falls, when the gate has closed or CLK_RAW
+  has stopped, so the clear never cuts a running pulse.
+- **A failing logic check read as a crash.** The Icarus bench ended with $fatal, which
+  signoff reads as a run that could not be measured, so a planted logic fault was no catch.
+  Fix: the bench ends normally and prints failures = N; `make seq-check` still fails on a
+  missing PASS line.
+- Bench traps of Icarus 13 met while writing the sequencer's bench (not design failures):
+  $isunknown returns 1 on a concatenation of known nets (use ^v === 1'bx); a continuous
+  assignment with a variable rise delay drops its fall delay; an x on clk_raw counts as a
+  rising edge. A mutation of the RTL (EN straight into the latch) passed the first bench
+  because wake fell at the same instant; the bench now allows HOLD to change only on a
+  falling CLK_RAW edge.
+
+### Benches
+- **Preset swing to the wrong level.** vcs0 = 160 V on the motional Cs gave 0.372 Vpp at tt,
+  not 0.4: 172 V (run), 225 V for 0.47 Vpp with the analog off (reenable).
+- **WAKE too early for the run bench's start.** With the wake timer's capacitor preset to
+  0.6 V, WAKE could start above its trip point at some corner and leave the sequencer
+  unreset; 0.35 V with EN dropping at 34 us (READY at 25 us at ss_hot).
+- Measurement module: the envelope's running mean leaked a frequency offset into the swing,
+  its mean was not exact, and repeated time points (wrdata's 9 digits) turned off the peak
+  refinement; each fixed and covered by a test in tests/test_measure.py.
+
+### Tables and tools
+- **pfet_01v8_lvt has no model under L = 0.35 um**; the gm/ID generator stopped on it. Fix:
+  lengths per device in tools/gmid.py.

@@ -1,0 +1,26 @@
+# Review table
+
+Every finding of the design review of the plan (R1 to R13, `design-review.md` of the
+project's shared plan) and of a second review of the plan (cases S1 to S3), with the test or
+run that covers it, its result and the run that made it, and its status. All results are
+from the schematic (no block is drawn yet; estimated wire loads); "signoff run" is
+`signoff run signoff/santos.toml` (every corner), "signoff sim X" one bench.
+
+| finding | test or run | result (run) | status |
+|---|---|---|---|
+| R1 body effect caps Rneg | negres at every corner; planted fault `m1_body_to_vssa` (M1's body on VSSA) must fail rneg_fast | rneg_fast 193 to 213 ohm over the corners; with the fault 121 to 155 ohm, every corner under 160 (signoff sim negres in a patched copy) | covered |
+| R2 too much gm fails fast-start at ff_cold | negres at every corner | rneg_fast 193 ohm at ff_cold, the lowest corner (signoff run); IREF from the PTAT cell keeps gm near constant | negres covered; the Rneg-against-gm make target at tt, ss_hot, ff_cold is not built (open) |
+| R3 detector ill-conditioned | reg_detect: mean I5 against XG swing in the circuit, at -40, 27, 125 C (own rows reg_ratio, reg_threshold) | see the rows' figures in the last signoff run; x about 3.9 at the regulated swing (K = 8, alpha 0.71, n UT 48 mV) | covered on transistors; the model's law pending with the model |
+| R4 threshold taken before averaging | idd: the regulated swing on transistors (the preset where the envelope neither grows nor decays) | 0.573 Vpp at tt, 86.6 uA (signoff sim idd, tt) | transistor half covered; the comparison with the model's swing is open (no model yet) |
+| R5 one reference cannot flatten the swing | reg_detect at -40, 27, 125 C: r = ITH/ITAIL and the threshold swing | r falls with temperature (0.66, 0.51, 0.42 in a first op of santos_bias); rows reg_ratio and reg_threshold in the last signoff run | covered on transistors; the regulate rows at every corner wait for the model |
+| R6 counting on runts | buf_qual (the buffer, XG ramped from 1 mVpp) | see buf_qual; the whole-circuit run counts 258 CLK_RAW edges from WAKE to READY with no runt at every corner (signoff run) | buffer covered; the sequencer in the ramp bench is open |
+| R7 BOOST falls on the gate's edge | run, fast = 1: duty from the first gated cycle | 49.1 to 50.4 % over the corners (signoff run) | covered |
+| R8 falling EN cuts the last pulse | seq bench: EN falls at seeded random phases; run: EN falls 0.3 ns after a CLK_RAW rising edge | seq: 0 failures, EN to HOLD at most 78.5 ns; run: last pulse 24.5 to 25.1 ns (whole), EN to the analog enable 74.4 to 75.8 ns (signoff run) | covered |
+| R9 model leaves out parasitics | agree rows | no model yet | open |
+| R10 hot swing overruns drive level | drive_level (model) | no model yet | open |
+| R11 start-up measured on the enable kick | wake prints the kick apart (kick_mvpp) | 8 to 15 uVpp over the corners (signoff sim wake): XG rises through RB (3.3 us), a slow step; no start-up figure uses it | covered for transistors; the model benches' 1 uV start is open |
+| R12 model cannot place the boost release | buffer element in the model | no model yet | open |
+| R13 CI time has no margin | .ci/run prints each step's wall time, and signoff's log each check's | see the last CI log | covered for steps; per-bench times are in signoff's report |
+| S1 re-enable while the crystal rings | reenable: EN rises with XG ringing at about 0.47 Vpp around 0 V; the sequencer is held in reset by santos_bias's WAKE (wake timer 12 to 26 us) | tt: 318 CLK_RAW edges before WAKE, duty 49.6 % from the first gated cycle (signoff sim reenable, tt); every corner in the last signoff run | fixed (wake timer, WAKE into the sequencer's reset); row reenable_duty |
+| S2 gate opens at 0.11 to 0.22 Vpp, duty measured from 0.4 Vpp | buffer duty at 1.1 x its qualification swing (buf_duty) | see buf_duty | see the buffer's rows |
+| S3 EN falling near a CLK_RAW edge | EN through two CLK_RAW flops (second on the falling edge) before the gate latch; EN delay >= 200 ns (row en_delay); planted fault `en_unsynchronised` must fail seq_bench | EN delay 283 ns at ff_cold, 388 at tt, 534 at ss_hot (signoff sim endelay); the fault gives 126 failures (signoff sim seq in a patched copy) | fixed |
