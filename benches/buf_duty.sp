@@ -1,4 +1,4 @@
-buf_duty: santos_buf CLK_RAW duty against the XG swing, 0.2 to 0.8 Vpp
+buf_duty: santos_buf CLK_RAW duty against the XG swing (0.2 to 0.8 Vpp) and a slow ramp through the gate opening
 * Signoff supplies models, temperature and {vdd}; the cell comes from ../ip/santos_buf.spice.
 * Companion of buf_qual.sp, which prints the duty at 1.1 x the qualification swing. Same
 * source: a sine on XG's DC level (1.1 V) through 1 kohm with 6 pF to ground (crystal Cp

@@ -59,6 +59,35 @@ The figures of the last full sign-off run stand in README.md's table.
   IREF (swing far above regulation) the node falls, the tail leaves saturation and mean I5
   stops rising (reg_detect: flat at 0.69 uA above 0.74 Vpp). The core is off there anyway.
 
+### Buffer (santos_buf)
+- **Gain from R and C spread too much.** A shunt-feedback gain of R_fb w C_c spreads 1.56:1
+  over the res/cap corners, and with the supply's +-10 % it would fill the whole 0.1 to
+  0.2 Vpp qualification window. Fix: gain Cc/Cf (a MIM ratio, 2; 1.5 to 1.7 after loop
+  gain); R_fb (2 Mohm) only self-biases.
+- **Edge at enable.** The comparator's output rose with the rails before its input did.
+  Fix: an RC (about 0.5 us) holds CLK_RAW low after ENA rises, and A is clamped low in
+  power-down so the wake settles into the idle state.
+- **Lopsided single-ended Schmitt.** Its thresholds sat off-centre by a share of
+  (VD - 2 Vm)/VD that moved 1 to 7 % with temperature: about 600 ns of silence after the
+  first edge, and no toggling at all at 1.1 x in some runs. Fix: a differential comparison
+  of DP = 0.88 B + 0.12 OUTB against DM = 0.88 R + 0.12 VD/2, R a one-unit replica of the
+  inverter: thresholds symmetric about the trip point by construction.
+- **B moved with the output state.** The divider's current stepped B's DC 10 to 35 mV with
+  each toggle. Fix: a matching resistor from OUT into B cancels it.
+- **Half-width replica off by 10 to 17 mV** (the kit's narrow-width threshold shift). Fix:
+  identical units as separate instances.
+- **A two-stage OTA comparator** was slow and slewed unevenly (extra hysteresis one way).
+  Fix: two self-biased complementary (Bazes) stages on the switched rail.
+- **Chatter near the gate opening.** Without Cb, 1 ns pulses on a slow ramp at ss_hot; with
+  Cb alone, a toggle every 1.5 cycles up to 5 % above the opening at ss_cold. Fix: Cb plus
+  the canceller. Still seen: from the opening to about 3 % (ss_cold) or 5 % (ss_hot) above
+  it CLK_RAW toggles every 1.5 cycles with whole pulses (74 to 76 ns); the crystal's growth
+  over the 256 counted edges (10 % at normal speed) carries the swing out of that band
+  before the gate opens.
+- Figures of the buffer alone (signoff sim buf_qual, schematic): qualification 0.146 to
+  0.187 Vpp over the five corners, duty at 1.1 x 50.4 to 53.2 %, 33 uA at tt (68 uA at
+  ff_hot), 40 to 51 fF on XG, no runts.
+
 ### Sequencer (santos_seq)
 - **CLK_OUT unknown after reset while CLK_RAW is high.** The gate latch had no reset and is
   transparent only while CLK_RAW is low; the run bench starts with the analog running and
