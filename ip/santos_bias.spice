@@ -4,9 +4,9 @@
 * - One self-biased PTAT cell (beta multiplier, with start-up) gives Ip = n UT ln8 / RP,
 *   about 1 uA at 27 C: it sets IREF (about constant gm in M1), VGB's source level, the
 *   wake timer and the boost ramp.
-* - ITAIL = Ia - VGS(MA)/R0 with Ia a copy of Ip: the resistor current VGS/R0 is the
+* - ITAIL = Ia - VGS(MA)/R0 with Ia = 5 Ip: the resistor current VGS/R0 is the
 *   resistor-biased part, CTAT, so ITAIL rises faster than Ip with temperature;
-*   ITH is a copy of Ip/2. r = ITH/ITAIL = c/(1 - u), u = VGS(MA)/(Ia R0) = 0.4 at 27 C,
+*   ITH is a copy of Ip/2. r = ITH/ITAIL is c/(1 - u) with u = VGS(MA)/(Ia R0) = 0.4 at 27 C,
 *   falls with temperature (R5) and not with supply; both resistors are high_po, so the
 *   resistor corner cancels in r.
 * - VGB = VGS(M1R) + Ip' RS: M1R is a 1 um slice of the core's M1 at its start-up current
@@ -23,7 +23,8 @@
 *---- Enable logic: always powered, L = 0.5 um everywhere (leakage at 125 C, ff).
 * EN delay: ENI = not EN, RC of RD 700 kohm (high_po 0.35 x 701 um) and CD 1 pF MIM,
 * then END = EN delayed: 290 ns at tt and 207 ns at ff_cold with 500 kohm in a first run,
-* so 700 kohm: about 400 ns at tt, >= 280 ns at every corner (a second review, case 3).
+* so 700 kohm: 388 ns at tt, 283 ns at ff_cold, 534 ns at ss_hot (signoff sim endelay;
+* a second review, case 3).
 XMI1P ENI EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMI1N ENI EN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRD ENI ENR VSSA sky130_fd_pr__res_high_po w=0.35 l=701

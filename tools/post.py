@@ -29,6 +29,20 @@ def negres(folder):
     m.figure("xg_reactance_normal_ohm", m.reactance(f, data["xgn"], one, F0))
 
 
+def gated_output(t, clk_out, vdd, period):
+    """Print CLK_OUT's gated cycles and runts, and its duty from the first gated cycle:
+    duty_pct is the cycle farthest from 50 %. Returns CLK_OUT's rising and falling edges."""
+    cycles, runts = m.gated_cycles(t, clk_out, vdd, period)
+    m.figure("gated_cycles", cycles)
+    m.figure("runts", runts)
+    up, down = m.edges(t, clk_out, vdd / 2)
+    m.ensure(len(up) >= 2, "CLK_OUT never ran")
+    worst, mean, _ = m.duty(t, clk_out, vdd, t_from=up[0])
+    m.figure("duty_pct", worst)
+    m.figure("duty_mean_pct", mean)
+    return up, down
+
+
 def run(folder):
     vdd = float(os.environ["SIGNOFF_VDD"])
     d = m.read_wrdata(folder / "run.txt", ["xg", "clk_raw", "clk_out", "ready", "en", "ena", "wake"])
@@ -42,14 +56,7 @@ def run(folder):
     m.ensure(len(t_ready) >= 1, "READY never rose")
     m.figure("t_ready_us", t_ready[0] * 1e6)
     m.figure("edges_to_ready", np.count_nonzero((up_raw > t_wake[0]) & (up_raw < t_ready[0])))
-    cycles, runts = m.gated_cycles(t, d["clk_out"], vdd, period)
-    m.figure("gated_cycles", cycles)
-    m.figure("runts", runts)
-    up_out, down_out = m.edges(t, d["clk_out"], vdd / 2)
-    m.ensure(len(up_out) >= 2, "CLK_OUT never ran")
-    worst, mean, _ = m.duty(t, d["clk_out"], vdd, t_from=up_out[0])
-    m.figure("duty_pct", worst)
-    m.figure("duty_mean_pct", mean)
+    up_out, down_out = gated_output(t, d["clk_out"], vdd, period)
     # R8: EN falls just after a CLK_RAW rising edge; the last pulse must be whole (a runt
     # above makes gated_cycles 0) and the analog enable must follow within the EN delay.
     t_en = m.edges(t, d["en"], vdd / 2)[1]
@@ -130,14 +137,7 @@ def reenable(folder):
     m.ensure(len(t_en) == 1 and len(t_ready) >= 1, "EN did not rise once, or READY never rose")
     up_raw, _ = m.edges(t, d["clk_raw"], vdd / 2)
     period = float(np.median(np.diff(up_raw[up_raw > t_ready[0]])))
-    cycles, runts = m.gated_cycles(t, d["clk_out"], vdd, period)
-    m.figure("gated_cycles", cycles)
-    m.figure("runts", runts)
-    up_out, _ = m.edges(t, d["clk_out"], vdd / 2)
-    m.ensure(len(up_out) >= 2, "CLK_OUT never ran")
-    worst, mean, _ = m.duty(t, d["clk_out"], vdd, t_from=up_out[0])
-    m.figure("duty_pct", worst)
-    m.figure("duty_mean_pct", mean)
+    up_out, _ = gated_output(t, d["clk_out"], vdd, period)
     m.figure("t_ready_us", 1e6 * (t_ready[0] - t_en[0]))
     m.figure("clk_raw_edges_before_wake", int(np.count_nonzero(up_raw < m.edges(t, d["wake"], vdd / 2)[0][0])))
     t_env, vpp = m.envelope(t, d["xg"], F0)

@@ -41,24 +41,31 @@ command benches), `docs/` (gm/ID tables, design notes, review table).
 
 ## Results
 
-Schematic simulations (no layout yet) of the last full sign-off run, `signoff run
-signoff/santos.toml` (CI's run of the same commit prints the same table in
-build/signoff/santos/spec/table.md). Model rows wait for the Verilog-A model.
+Schematic simulations (no layout yet; estimated wire loads) from the CI run of this change,
+`signoff run signoff/santos.toml` on a fresh clone (`make test`; its table is
+build/signoff/santos/spec/table.md). Model and flow rows wait for their parts.
 
-| row | limit | figure | from | run |
+| row | limit | figure (worst; range over corners) | from | run |
 |---|---|---|---|---|
-| rneg_normal | >= 120 ohm | 162 (ss_cold) to 192 ohm | schematic | signoff run, negres, every corner |
-| rneg_fast | >= 160 ohm | 193 (ff_cold) to 213 ohm | schematic | signoff run, negres, every corner |
-| osc_tt | >= 100 gated cycles | see table.md | schematic | signoff run, run, tt, fast 0 and 1 |
-| osc | >= 100 gated cycles | see table.md | schematic | signoff run, run, every corner, both speeds |
-| duty | 45 to 55 % | see table.md | schematic | signoff run, run, every corner, both speeds |
-| idd_run | <= 300 uA | 86.6 uA at 0.573 Vpp | schematic | signoff run, idd (tools/idd.py), tt |
-| ipd | <= 1000 nA | 3.2 to 4.1 nA | schematic | signoff run, pd, 125 C, 1.98 V |
-| buf_start | <= 20 us | 0.11 to 0.22 us | schematic | signoff run, wake |
-| bias_start | <= 20 us | 0.46 to 0.76 us | schematic | signoff run, wake |
-| seq_bench, seq_reset | 0 | 0, 0 | RTL (Icarus) | signoff run, seq |
-| startup_*, swing*, loop_settles, agree_*, drive_level | | not built | model | pending |
+| rneg_normal | >= 120 ohm | 161.5 (ss_cold); 161.5 to 191.9 | schematic | negres, every corner |
+| rneg_fast | >= 160 ohm | 193.5 (ff_cold); 193.5 to 212.7 | schematic | negres, every corner |
+| osc_tt | >= 100 | 264 gated cycles, both speeds | schematic | run, tt, fast 0 and 1 |
+| osc | >= 100 | 183 (ss_hot); 183 to 307 | schematic | run, every corner, both speeds |
+| duty | 45 to 55 % | 48.9 (ss_cold, fast); 48.9 to 50.4 | schematic | run, every corner, both speeds |
+| idd_run | <= 300 uA | 86.8 uA at the regulated 0.573 Vpp | schematic | idd (tools/idd.py), tt |
+| ipd | <= 1000 nA | 4.06 nA (ff); 3.2 to 4.1 | schematic | pd, 125 C, 1.98 V |
+| buf_start | <= 20 us | 0.22 us (ss_hot) | schematic | wake, every corner |
+| bias_start | <= 20 us | 0.76 us (ss_cold) | schematic | wake, every corner |
+| seq_bench, seq_reset | 0, 0 | 0, 0 | RTL in Icarus | seq |
+| startup_fast, startup_normal, swing, swing_mismatch, loop_settles, agree_normal, agree_fast, drive_level, startup_normal_3ms | | not built | model | pending |
 | flow_route, slack_* | | not built | flow | pending |
+
+The project's own rows (same run): a dead crystal leaves READY and CLK_OUT low (0 edges);
+EN delay 283 ns at ff_cold (>= 200); duty 49.0 % (ss_cold) from the first gated cycle after
+re-enabling with the crystal still ringing; the buffer's first edge at 0.146 to 0.187 Vpp,
+its duty at 1.1 times that swing 50.4 to 53.2 %, 0.2 and 0.8 Vpp 50.0 to 52.5 %, no runt,
+40 to 51 fF on XG; r = ITH/ITAIL 0.63, 0.49, 0.40 at -40, 27, 125 C, regulation starting at
+0.47 to 0.52 Vpp.
 
 ## Set-up and use
 

@@ -8,12 +8,13 @@ unless a corner is named.
 
 | figure | value | run |
 |---|---|---|
-| Rneg, normal speed (start-up bias) | 184 ohm | `make negres` (signoff sim negres, tt), schematic |
+| Rneg, normal speed (start-up bias) | 184 ohm | signoff sim negres (`make negres`), tt, schematic |
 | Rneg, fast-start | 213 ohm | same run |
-| regulated swing at XG, on transistors | see idd below | `make idd` (tools/idd.py: the preset swing where the envelope neither grows nor decays) |
-| running current, regulated, normal speed | see idd below | same run |
-| power-down current, 125 C, 1.98 V | 3.6 nA (tt), 4.1 nA (ff) | `make pd` (signoff sim pd), schematic |
-| qualification swing (first CLK_RAW edge) | see buf_qual below | `make buf_qual` |
+| regulated swing at XG, on transistors | 0.573 Vpp | signoff sim idd (`make idd`, tools/idd.py: the preset swing where the envelope neither grows nor decays), tt, schematic |
+| running current, regulated, normal speed | 86.6 uA | same run |
+| power-down current, 125 C, 1.98 V | 3.6 nA (tt process), 4.1 nA (ff) | signoff sim pd (`make pd`), schematic |
+| qualification swing (first CLK_RAW edge, XG ramped up from 1 mVpp) | 0.158 Vpp | signoff sim buf_qual (`make buf_qual`), tt, schematic |
+| gated output, both speeds | 264 cycles, duty 49.6 % | signoff run, run bench, tt |
 
 The figures of the last full sign-off run stand in README.md's table.
 
