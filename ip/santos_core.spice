@@ -35,11 +35,12 @@ XMS S GS VSSA VSSA sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5
 * Noise filter between MD and MS (reference paper, section 1.3: an RC at the current
 * source's gate cut the bias mirror's noise). RN 100 kohm of high_po (w 1 um, l 307 um,
 * 325 ohm/sq) with CN 1 pF plus MS's 0.45 pF of gate: tau about 0.15 us, 20 MHz ripple
-* from the detector down 19x, well below the loop's RC node (about 1 us).
+* from the detector down 19x; 4x faster than the regulator's RC node (0.6 us), short of
+* the plan's 10x (docs/design-notes.md).
 XRN IREF GS VSSA sky130_fd_pr__res_high_po w=1 l=307
 XCN GS VSSA sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=1
 
-* RB: 500 kohm high_po from VGB to XG (w 0.35 um, l 530 um). Loss seen by the crystal
+* RB: 500 kohm high_po from VGB to XG (w 0.35 um, l 501 um). Loss seen by the crystal
 * X^2/RB = (1/(w 6.3p))^2/500k = 3 ohm; XG settles over RB x 6.5 pF = 3.3 us after wake.
 XRB VGB XG VSSA sky130_fd_pr__res_high_po w=0.35 l=501
 

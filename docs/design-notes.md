@@ -56,6 +56,11 @@ The figures of the last full sign-off run stand in README.md's table.
 - **Ports not connected.** santos_reg's ports ITAIL and ITH were declared but the netlist used
   internal names (VSRC, DTH), so ITH read 0 in the first operating point. Fix: the nodes are
   the ports.
+- **Noise filter only 4x faster than the RC node, kept for now.** The plan asks for the
+  MD/MS filter (0.15 us) to be at least 10x faster than tau_RC; the averaging node is
+  0.6 us (CAV 4 pF on a 6.6 uS diode), kept short for the loop's stability margin and to
+  hold CAV's area. The whole-circuit runs regulate with no sign of squegging over 34 us,
+  which is far shorter than the loop's settling; the model's loop_settles row will judge it.
 - **Known coupling, kept for now:** M4's gate sits on the IREF node; when IDET takes all of
   IREF (swing far above regulation) the node falls, the tail leaves saturation and mean I5
   stops rising (reg_detect: flat at 0.69 uA above 0.74 Vpp). The core is off there anyway.
