@@ -20,7 +20,7 @@ from the schematic (no block is drawn yet; estimated wire loads); "signoff run" 
 | R10 hot swing overruns drive level | drive_level (model) | no model yet | open |
 | R11 start-up measured on the enable kick | wake prints the kick apart (kick_mvpp) | 8 to 15 uVpp over the corners (signoff sim wake): XG rises through RB (3.3 us), a slow step; no start-up figure uses it | covered for transistors; the model benches' 1 uV start is open |
 | R12 model cannot place the boost release | buffer element in the model | no model yet | open |
-| R13 CI time has no margin | .ci/run prints each step's wall time, and signoff's log each check's | see the last CI log | covered for steps; per-bench times are in signoff's report |
+| R13 CI time has no margin | .ci/run prints each step's wall time; make test prints each bench's (tools/bench_times.py, from the run folders of signoff run) | CI on a fresh clone of 3494e22: make test 627 s, spec check 613 s; longest benches reenable (5 runs, up to 254 s each), run (10 runs, up to 205 s), idd (186 s) | covered |
 | S1 re-enable while the crystal rings | reenable: EN rises with XG ringing at about 0.47 Vpp around 0 V; the sequencer is held in reset by santos_bias's WAKE (wake timer 12 to 26 us) | tt: 318 CLK_RAW edges before WAKE, duty 49.6 % from the first gated cycle (signoff sim reenable, tt); every corner in the last signoff run | fixed (wake timer, WAKE into the sequencer's reset); row reenable_duty |
 | S2 gate opens at 0.11 to 0.22 Vpp, duty measured from 0.4 Vpp | the buffer's thresholds are symmetric about its trip point by construction (a replica-centred differential Schmitt); own rows buf_duty_qual (duty at 1.1 x the qualification swing) and buf_duty_swing_low/high (0.2 and 0.8 Vpp), every corner | duty at 1.1 x: 50.4 to 53.2 % over the corners (signoff sim buf_qual) | fixed (row buf_duty_qual); run.duty_pct stays the whole circuit's figure |
 | S3 EN falling near a CLK_RAW edge | EN through two CLK_RAW flops (second on the falling edge) before the gate latch; EN delay >= 200 ns (row en_delay); planted fault `en_unsynchronised` must fail seq_bench | EN delay 283 ns at ff_cold, 388 at tt, 534 at ss_hot (signoff sim endelay); the fault gives 126 failures (signoff sim seq in a patched copy) | fixed |
