@@ -5,7 +5,7 @@
 #   make test       what CI runs: unit tests, logic checks, then `signoff run` whole
 #   make gmid       regenerate the gm/ID tables (docs/gmid/gmid_tt.csv)
 #   make BENCH      one bench at one corner (CORNER=tt by default): negres run idd pd
-#                   wake dead endelay reenable reg_detect buf_qual
+#                   wake dead endelay reenable reg_detect buf_qual buf_duty
 #
 # Needs: ngspice 45 with d_cosim (ivlng), Icarus Verilog, Python 3 with numpy and pytest,
 # the process kit under $PDK_ROOT ($PDK, default sky130A), and the sign-off tool `signoff`.
@@ -18,7 +18,7 @@ SIGNOFF  ?= signoff
 CONFIG   := signoff/santos.toml
 CORNER   ?= tt
 BUILD    ?= build
-BENCHES  := negres run idd pd wake dead endelay reenable reg_detect buf_qual
+BENCHES  := negres run idd pd wake dead endelay reenable reg_detect buf_qual buf_duty
 
 .PHONY: all test kit gmid pytest pending $(BENCHES)
 
@@ -44,8 +44,10 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-test: kit seq pytest seq-check seq-cosim
+test: kit seq pytest seq-cosim
 	@$(SIGNOFF) run $(CONFIG); rc=$$?; \
+	  echo "== the specification table of this run (the figures that README.md and docs/ cite)"; \
+	  cat build/signoff/santos/spec/table.md || rc=1; \
 	  echo "== wall time of each bench (review R13)"; $(PYTHON) tools/bench_times.py build/signoff/santos; \
 	  $(MAKE) --no-print-directory pending; exit $$rc
 

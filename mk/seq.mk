@@ -1,12 +1,12 @@
 # seq.mk: the sequencer santos_seq, its d_cosim build and its checks.
 # Included by the top Makefile (-include mk/*.mk); also runs alone:
-#   make -f mk/seq.mk seq-check
+#   make -f mk/seq.mk seq-bench
 #
 #   make seq          build/seq/santos_seq_cosim, the Icarus file that d_cosim loads
 #                     (sim_args in benches/seq_ams.spice)
-#   make seq-check    self-checking Icarus bench tests/seq/santos_seq_tb.sv
+#   make seq-bench    self-checking Icarus bench tests/seq/santos_seq_tb.sv, signoff's bench
+#                     seq: failures and unknown outputs as figures (rows seq_bench, seq_reset)
 #   make seq-cosim    ngspice deck tests/seq/cosim.sp through benches/seq_ams.spice
-#   make seq-bench    the same bench for signoff: failures and unknown outputs as figures
 #   make seq-gl       the same Icarus bench on a Yosys netlist mapped to
 #                     sky130_fd_sc_hd at tt (zero delay; not the flow's netlist)
 # Each check fails (non-zero exit) on a failed check, a missing PASS line or a crash.
@@ -24,7 +24,7 @@ YOSYS    ?= yosys
 SEQ_HD    = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SEQ_LIB   = $(SEQ_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: seq seq-check seq-cosim seq-gl seq-bench
+.PHONY: seq seq-cosim seq-gl seq-bench
 
 seq: $(SEQ_DIR)/santos_seq_cosim
 
@@ -40,11 +40,6 @@ $(SEQ_DIR)/santos_seq_cosim: rtl/santos_seq_cosim.sv rtl/santos_seq.sv
 $(SEQ_DIR)/seq_tb.vvp: tests/seq/santos_seq_tb.sv rtl/santos_seq.sv
 	@mkdir -p $(SEQ_DIR)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -s santos_seq_tb -o $@ $^
-
-seq-check: $(SEQ_DIR)/seq_tb.vvp
-	cd $(SEQ_DIR) && $(VVP) -n seq_tb.vvp > seq_tb.log 2>&1; rc=$$?; cat seq_tb.log; \
-	  test $$rc -eq 0 && grep -q '^SEQ_TB PASS$$' seq_tb.log \
-	  && grep -q '^failures = 0$$' seq_tb.log && grep -q '^unknown_outputs = 0$$' seq_tb.log
 
 # signoff's bench `seq` (rows seq_bench, seq_reset): the same testbench, printing
 # failures = N and unknown_outputs = N. A failing check is a figure, not a crash: the

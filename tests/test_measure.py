@@ -344,6 +344,23 @@ def test_gated_never_starts():
     assert m.gated_cycles(t, v, VDD, PERIOD) == (0, 0)
 
 
+def test_gated_glitch_before_the_first_edge():
+    """A glitch to 40 % while the clock still idles low is a runt, as is one with no clock after it."""
+    t, v = gated([(60e-9, 10e-9, 0.4 * VDD)] + burst(10))
+    assert m.gated_cycles(t, v, VDD, PERIOD) == (0, 1)
+    t, v = gated([(60e-9, 10e-9, 0.4 * VDD)])
+    assert m.gated_cycles(t, v, VDD, PERIOD) == (0, 1)
+
+
+def test_gated_idles_high():
+    """A clock that idles high and starts with a falling edge: clean (ten low pulses, so nine
+    high-then-low cycles), then with a dip to 60 % before the first edge."""
+    t, v = gated(burst(10))
+    assert m.gated_cycles(t, VDD - v, VDD, PERIOD) == (9, 0)
+    t, v = gated([(60e-9, 10e-9, 0.4 * VDD)] + burst(10))
+    assert m.gated_cycles(t, VDD - v, VDD, PERIOD) == (0, 1)
+
+
 def test_gated_end_of_data_cuts_a_pulse():
     """A run that ends 5 ns into a high pulse: that pulse is neither a cycle nor a runt."""
     t, v = gated(burst(10), t_end=100e-9 + 9 * PERIOD + 5e-9)

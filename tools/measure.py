@@ -286,17 +286,23 @@ def gated_cycles(t, v, vdd, period):
     enters its rail band (>= 90 % of vdd high, <= 10 % low) exactly once: it
     reaches its rail and does not leave it and come back (a glitch that does not
     cross vdd/2 is a runt too). Any other pulse is a runt, except a last pulse
-    cut short by the end of the data, which is neither. A cycle is a good high
-    pulse followed by a good low pulse. count is 0 if any runt occurs; a
-    waveform that never crosses gives (0, 0).
+    cut short by the end of the data, which is neither. Before the first
+    crossing the clock idles at the rail it leaves there (low if it never
+    crosses): each excursion out of that rail's band, other than the first
+    edge itself, is a runt too. A cycle is a good high pulse followed by a
+    good low pulse. count is 0 if any runt occurs.
     """
     t, v = np.asarray(t, float), np.asarray(v, float)
     rising, falling = edges(t, v, vdd / 2)
     cross = sorted([(x, True) for x in rising] + [(x, False) for x in falling])
+    idle = v[:np.searchsorted(t, cross[0][0], "right")] if cross else v
+    band = idle >= 0.9 * vdd if cross and not cross[0][1] else idle <= 0.1 * vdd
+    exits = int(np.count_nonzero(band[:-1] & ~band[1:])) + int(len(band) > 0 and not band[0])
+    runts = exits - int(bool(cross) and len(band) > 0 and not band[-1])  # the first edge leaves too
     if not cross:
-        return 0, 0
+        return 0, runts
     bounds = [c[0] for c in cross] + [t[-1]]
-    good, runts = [], 0
+    good = []
     for k, (start, high) in enumerate(cross):
         end = bounds[k + 1]
         seg = v[np.searchsorted(t, start, "right"):np.searchsorted(t, end, "right")]

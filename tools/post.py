@@ -145,7 +145,88 @@ def reenable(folder):
     m.figure("xg_vpp_at_gate", float(np.interp(up_out[0], t_env, vpp)))
 
 
-BENCHES = {"negres": negres, "reenable": reenable, "run": run, "wake": wake, "dead": dead, "reg_detect": reg_detect}
+# ---- santos_buf alone (benches/buf_qual.sp, benches/buf_duty.sp) ----
+BUF_PERIOD = 1.0 / F0
+
+
+def crossings(t, v, vdd):
+    """Crossings of 10, 50 and 90 % of vdd, all counted."""
+    return sum(len(e) for level in (0.1, 0.5, 0.9) for e in m.edges(t, v, level * vdd))
+
+
+def swing_before(t, xg, t_at):
+    """XG's peak-to-peak swing over the period before t_at."""
+    sel = (t >= t_at - BUF_PERIOD) & (t <= t_at)
+    m.ensure(np.count_nonzero(sel) >= 10, f"too few samples of XG before {t_at:g} s")
+    return float(np.ptp(xg[sel]))
+
+
+def steady(path, vdd):
+    """A steady-swing run of santos_buf: XG's swing over the last microsecond, CLK_RAW's
+    runts, and its duty over the cycles from 5 us (the cycle farthest from 50 %, and the
+    mean; at least 40 cycles). Returns (vpp, runts, worst, mean)."""
+    d = m.read_wrdata(path, ["clk_raw", "xg"])
+    t, clk = d["time"], d["clk_raw"]
+    runts = m.gated_cycles(t, clk, vdd, BUF_PERIOD)[1]
+    worst, mean, cycles = m.duty(t, clk, vdd, t_from=5e-6)
+    m.ensure(len(cycles) >= 40, f"{path.name}: {len(cycles)} whole cycles from 5 us, need 40")
+    return float(np.ptp(d["xg"][t >= t[-1] - 1e-6])), runts, worst, mean
+
+
+def buf_qual(folder):
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    wake = m.read_wrdata(folder / "wake.txt", ["clk_raw", "xg", "a"])
+    m.figure("settle_us", 1e6 * settle_time(wake["time"], wake["a"], 0.1e-6, 5e-3))
+    wake_edges = crossings(wake["time"], wake["clk_raw"], vdd)
+    m.figure("wake_edges", wake_edges)
+
+    ramp = m.read_wrdata(folder / "ramp.txt", ["clk_raw", "xg", "idd"])
+    t = ramp["time"]
+    up, _ = m.edges(t, ramp["clk_raw"], vdd / 2)
+    m.ensure(len(up) >= 2, "CLK_RAW did not toggle in the ramp run")
+    qual = swing_before(t, ramp["xg"], up[0])
+    m.figure("qual_vpp", qual)
+    m.figure("qual_t_us", 1e6 * up[0])
+    m.figure("runts", m.gated_cycles(t, ramp["clk_raw"], vdd, BUF_PERIOD)[1])
+    sel = t >= 23e-6
+    m.figure("idd_ua", -1e6 * float(np.trapezoid(ramp["idd"][sel], t[sel]) / np.ptp(t[sel])))
+
+    below = m.read_wrdata(folder / "below.txt", ["clk_raw", "xg"])
+    tb = below["time"]
+    m.figure("below_vpp", float(np.ptp(below["xg"][tb >= tb[-1] - 1e-6])))
+    m.figure("edges_below", wake_edges + crossings(tb, below["clk_raw"], vdd))
+
+    vpp, runts, worst, mean = steady(folder / "q11.txt", vdd)
+    m.figure("q11_vpp", vpp)
+    m.figure("runts_q11", runts)
+    m.figure("duty_qual_pct", worst)
+    m.figure("duty_qual_mean_pct", mean)
+
+
+def buf_duty(folder):
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    runts_duty = 0
+    for sw in (200, 300, 400, 550, 800):
+        vpp, runts, worst, mean = steady(folder / f"duty{sw}", vdd)
+        runts_duty += runts
+        m.figure(f"vpp_{sw}", vpp)
+        m.figure(f"duty_pct_{sw}", worst)
+        m.figure(f"duty_mean_pct_{sw}", mean)
+    m.figure("runts_duty", runts_duty)
+
+    d = m.read_wrdata(folder / "slow.txt", ["clk_raw", "xg"])
+    t = d["time"]
+    m.figure("runts_slow", m.gated_cycles(t, d["clk_raw"], vdd, BUF_PERIOD)[1])
+    up, _ = m.edges(t, d["clk_raw"], vdd / 2)
+    m.ensure(len(up) >= 2, "CLK_RAW did not toggle in the slow ramp")
+    m.figure("slow_first_vpp", swing_before(t, d["xg"], up[0]))
+    long = np.flatnonzero(np.diff(up) > 1.5 * BUF_PERIOD)
+    m.figure("slow_long", len(long))
+    m.figure("slow_last_long_vpp", swing_before(t, d["xg"], up[long[-1]]) if len(long) else 0.0)
+
+
+BENCHES = {"negres": negres, "reenable": reenable, "run": run, "wake": wake, "dead": dead,
+           "reg_detect": reg_detect, "buf_qual": buf_qual, "buf_duty": buf_duty}
 
 
 def main():

@@ -29,7 +29,7 @@
 //   - one last trial stops the crystal with the gate open (known limitation: no clock
 //     monitor): the EN delay cuts the analog and every output returns to a known low.
 // Prints "failures = N" and "unknown_outputs = N" and ends with SEQ_TB PASS or FAIL
-// (make seq-check fails without the PASS line).
+// (signoff judges the two figures; make seq-bench fails when they are not printed).
 `timescale 1ns/1ps
 
 module santos_seq_tb;
@@ -402,7 +402,7 @@ module santos_seq_tb;
       $finish;
     end else begin
       // A failing check is a figure for signoff (failures, unknown_outputs), not a crash:
-      // end normally; make seq-check fails on the missing PASS line.
+      // end normally; signoff judges failures and unknown_outputs.
       $display("SEQ_TB FAIL");
       $finish;
     end

@@ -77,8 +77,9 @@ sign-off tool **`signoff`**, the project's sign-off. Only a run whose last line 
 
     make          # builds everything from source and runs the main job: the whole circuit
                   # with the sequencer co-simulated, at tt, both speeds, with its figures
-    make test     # what CI runs: pytest, the sequencer's checks, then signoff run whole
+    make test     # what CI runs: pytest, the d_cosim bridge check, then signoff run whole
+                  # (which runs the sequencer's Icarus bench), printing its table
 
 One bench at one corner: `make negres CORNER=ss_cold` (also run, idd, pd, wake, dead,
-endelay, reenable, reg_detect, buf_qual). `make gmid` regenerates the gm/ID tables. A
+endelay, reenable, reg_detect, buf_qual, buf_duty). `make gmid` regenerates the gm/ID tables. A
 missing kit stops make and the benches with the name of what is missing.

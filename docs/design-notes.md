@@ -103,8 +103,8 @@ The figures of the last full sign-off run stand in README.md's table.
   has stopped, so the clear never cuts a running pulse.
 - **A failing logic check read as a crash.** The Icarus bench ended with $fatal, which
   signoff reads as a run that could not be measured, so a planted logic fault was no catch.
-  Fix: the bench ends normally and prints failures = N; `make seq-check` still fails on a
-  missing PASS line.
+  Fix: the bench ends normally and prints failures = N and unknown_outputs = N, which
+  signoff judges (rows seq_bench, seq_reset).
 - Bench traps of Icarus 13 met while writing the sequencer's bench (not design failures):
   $isunknown returns 1 on a concatenation of known nets (use ^v === 1'bx); a continuous
   assignment with a variable rise delay drops its fall delay; an x on clk_raw counts as a
@@ -121,6 +121,17 @@ The figures of the last full sign-off run stand in README.md's table.
 - Measurement module: the envelope's running mean leaked a frequency offset into the swing,
   its mean was not exact, and repeated time points (wrdata's 9 digits) turned off the peak
   refinement; each fixed and covered by a test in tests/test_measure.py.
+- **The buffer benches' own edge census missed glitches.** buf_qual.sp and buf_duty.sp
+  counted runts in ngspice's control language, six copies of one census, as (rises past
+  10 % less rises past 90 %) plus (falls past 90 % less falls past 10 %): a glitch that
+  leaves a rail and comes back adds one to each pair and counts zero. Found on reading the
+  decks again, not by a failing run. Fix: the decks write their waveforms and tools/post.py
+  takes every figure with tools/measure.py, as the other benches do: runts from
+  gated_cycles (which now also counts an excursion before the first edge, with a test), and
+  duty as the cycle farthest from 50 % (the mean before), as run.duty_pct. Figures at tt
+  after the change: qualification 0.158 Vpp, duty at 1.1 x 51.5 %, 0 runts (signoff sim
+  buf_qual, tt); duty 51.1 % at 0.2 Vpp, 50.3 % at 0.8 Vpp, 0 runts on the slow ramp
+  (signoff sim buf_duty, tt), schematic.
 
 ### Tables and tools
 - **pfet_01v8_lvt has no model under L = 0.35 um**; the gm/ID generator stopped on it. Fix:
