@@ -142,8 +142,21 @@ XQ12 SN2 VB2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 
 * ---- logic (VD) ----
 * CO -> E -> OUT -> OUTB. OUT is high when DP < DM (B below its lower threshold).
-XN2 E CO VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XP2 E CO VD VD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* CO -> E is a six-transistor Schmitt inverter (feedback devices N2F, P2F), not a plain
+* inverter: when XG's peak barely crosses a threshold, the comparator's output CO swings
+* only part way (to 0.75 V from 1.6 V at ss_cold) and back; a plain inverter passed that
+* on, and CLK_RAW dipped to 0.84 V inside a high pulse (signoff run of 4c05c64, slow ramp,
+* ss_cold). Here E moves only once CO passes the local thresholds, then regenerates in
+* well under a nanosecond, and OUTB's step through Cb locks the comparator.
+* Thresholds at CO from a transient sweep of this stage: 0.58 / 1.16 V at ss, -40 C,
+* 1.62 V; 0.72 / 1.23 V at tt; 0.79 / 1.27 V at ff, 125 C, 1.98 V. Minimum widths; L at
+* each device's shortest model (0.15 um N, 0.35 um lvt P) to keep CO's load small.
+XN2A xn2 CO VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN2B E CO xn2 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN2F xn2 E VD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP2A xp2 CO VD VD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP2B E CO xp2 VD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP2F xp2 E VSSA VD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XN3 OUT E VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XP3 OUT E VD VD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN7 OUTB OUT VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

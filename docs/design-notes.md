@@ -90,6 +90,21 @@ The figures of the last full sign-off run stand in README.md's table.
   it CLK_RAW toggles every 1.5 cycles with whole pulses (74 to 76 ns); the crystal's growth
   over the 256 counted edges (10 % at normal speed) carries the swing out of that band
   before the gate opens.
+- **Half a toggle inside a pulse.** Where XG's peak barely crosses a threshold, the
+  comparator's output CO swung part way (to 0.75 V from 1.6 V) and back within a few
+  nanoseconds, before OUTB's step through Cb could lock it; the plain inverter CO -> E
+  passed that on, and CLK_RAW dipped to 0.84 V (vdd/2 + 30 mV) inside its first high pulse
+  on the slow ramp at ss_cold: 1 runt (signoff run of 4c05c64; the ngspice census before
+  it counted 0). Cause: the hysteresis loop runs through three inverters and Cb, slower
+  than the time the input spends beyond a threshold on a marginal cycle. Fix: CO -> E is a
+  six-transistor Schmitt inverter (thresholds 0.58 / 1.16 V at ss_cold), so a partial CO
+  swing moves nothing unless it passes the local threshold. After it: 0 runts at ss_cold
+  (signoff sim buf_duty, ss_cold), qualification unchanged at 0.187 Vpp (signoff sim
+  buf_qual, ss_cold). Not fully closed: a probe of six slow-ramp phases (a0 = 0.1200 to
+  0.1219 Vpp) at ss_cold, tt and ss_hot (a scratch copy of buf_duty.sp, not in CI) still
+  shows E going part way (to 72 % of VD) 8 times in 6 of the 18 runs; OUT filters it, and CLK_RAW's
+  worst excursion inside a pulse is 6 % of vdd (ss_hot). A faster lock of the loop
+  (hysteresis taken from E, or a latch in the comparator) is open.
 - Figures of the buffer alone (signoff sim buf_qual, schematic): qualification 0.146 to
   0.187 Vpp over the five corners, duty at 1.1 x 50.4 to 53.2 %, 33 uA at tt (68 uA at
   ff_hot), 40 to 51 fF on XG, no runts.
