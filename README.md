@@ -41,9 +41,9 @@ command benches), `docs/` (gm/ID tables, design notes, review table).
 
 ## Results
 
-Schematic simulations (no layout yet; estimated wire loads) from the CI run of this change,
-`signoff run signoff/santos.toml` on a fresh clone (`make test`; its table is
-build/signoff/santos/spec/table.md). Model and flow rows wait for their parts.
+Schematic simulations (no layout yet; estimated wire loads) from the CI run of 9f064a8 (`bash .ci/run` on a fresh clone, empty HOME, 2026-12-24):
+`signoff run signoff/santos.toml` inside `make test`, which prints the run's table
+(build/signoff/santos/spec/table.md). Model and flow rows wait for their parts.
 
 | row | limit | figure (worst; range over corners) | from | run |
 |---|---|---|---|---|
@@ -51,8 +51,8 @@ build/signoff/santos/spec/table.md). Model and flow rows wait for their parts.
 | rneg_fast | >= 160 ohm | 193.5 (ff_cold); 193.5 to 212.7 | schematic | negres, every corner |
 | osc_tt | >= 100 | 264 gated cycles, both speeds | schematic | run, tt, fast 0 and 1 |
 | osc | >= 100 | 183 (ss_hot); 183 to 307 | schematic | run, every corner, both speeds |
-| duty | 45 to 55 % | 48.9 (ss_cold, fast); 48.9 to 50.4 | schematic | run, every corner, both speeds |
-| idd_run | <= 300 uA | 86.8 uA at the regulated 0.573 Vpp | schematic | idd (tools/idd.py), tt |
+| duty | 45 to 55 % | 48.6 (ss_cold, fast); 48.6 to 50.3 | schematic | run, every corner, both speeds |
+| idd_run | <= 300 uA | 87.8 uA at the regulated 0.572 Vpp | schematic | idd (tools/idd.py), tt |
 | ipd | <= 1000 nA | 4.06 nA (ff); 3.2 to 4.1 | schematic | pd, 125 C, 1.98 V |
 | buf_start | <= 20 us | 0.22 us (ss_hot) | schematic | wake, every corner |
 | bias_start | <= 20 us | 0.76 us (ss_cold) | schematic | wake, every corner |
@@ -61,10 +61,10 @@ build/signoff/santos/spec/table.md). Model and flow rows wait for their parts.
 | flow_route, slack_* | | not built | flow | pending |
 
 The project's own rows (same run): a dead crystal leaves READY and CLK_OUT low (0 edges);
-EN delay 283 ns at ff_cold (>= 200); duty 49.0 % (ss_cold) from the first gated cycle after
+EN delay 283 ns at ff_cold (>= 200); duty 48.7 % (ss_cold) from the first gated cycle after
 re-enabling with the crystal still ringing; the buffer's first edge at 0.146 to 0.187 Vpp,
-its duty at 1.1 times that swing 50.4 to 53.2 %, 0.2 and 0.8 Vpp 50.0 to 52.5 %, no runt,
-40 to 51 fF on XG; r = ITH/ITAIL 0.63, 0.49, 0.40 at -40, 27, 125 C, regulation starting at
+its duty (the cycle farthest from 50 %) at 1.1 times that swing 49.7 to 52.7 %, at 0.2 and
+0.8 Vpp 49.7 to 52.2 %, no runt (slow ramp included), 40 to 51 fF on XG; r = ITH/ITAIL 0.63, 0.49, 0.40 at -40, 27, 125 C, regulation starting at
 0.47 to 0.52 Vpp.
 
 ## Set-up and use

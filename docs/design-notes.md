@@ -10,11 +10,11 @@ unless a corner is named.
 |---|---|---|
 | Rneg, normal speed (start-up bias) | 184 ohm | signoff sim negres (`make negres`), tt, schematic |
 | Rneg, fast-start | 213 ohm | same run |
-| regulated swing at XG, on transistors | 0.573 Vpp | signoff sim idd (`make idd`, tools/idd.py: the preset swing where the envelope neither grows nor decays), tt, schematic |
-| running current, regulated, normal speed | 86.6 uA | same run |
+| regulated swing at XG, on transistors | 0.572 Vpp | idd bench (`make idd`, tools/idd.py: the preset swing where the envelope neither grows nor decays), tt, schematic, in the CI run of 9f064a8 |
+| running current, regulated, normal speed | 87.8 uA | same run |
 | power-down current, 125 C, 1.98 V | 3.6 nA (tt process), 4.1 nA (ff) | signoff sim pd (`make pd`), schematic |
 | qualification swing (first CLK_RAW edge, XG ramped up from 1 mVpp) | 0.158 Vpp | signoff sim buf_qual (`make buf_qual`), tt, schematic |
-| gated output, both speeds | 264 cycles, duty 49.6 % | signoff run, run bench, tt |
+| gated output, both speeds | 264 cycles, duty 49.4 % (fast = 1), 49.5 % (fast = 0) | run bench, tt, in the CI run of 9f064a8 |
 
 The figures of the last full sign-off run stand in README.md's table.
 
@@ -101,13 +101,14 @@ The figures of the last full sign-off run stand in README.md's table.
   swing moves nothing unless it passes the local threshold. After it: 0 runts at ss_cold
   (signoff sim buf_duty, ss_cold), qualification unchanged at 0.187 Vpp (signoff sim
   buf_qual, ss_cold). Not fully closed: a probe of six slow-ramp phases (a0 = 0.1200 to
-  0.1219 Vpp) at ss_cold, tt and ss_hot (a scratch copy of buf_duty.sp, not in CI) still
-  shows E going part way (to 72 % of VD) 8 times in 6 of the 18 runs; OUT filters it, and CLK_RAW's
-  worst excursion inside a pulse is 6 % of vdd (ss_hot). A faster lock of the loop
-  (hysteresis taken from E, or a latch in the comparator) is open.
-- Figures of the buffer alone (signoff sim buf_qual, schematic): qualification 0.146 to
-  0.187 Vpp over the five corners, duty at 1.1 x 50.4 to 53.2 %, 33 uA at tt (68 uA at
-  ff_hot), 40 to 51 fF on XG, no runts.
+  0.1219 Vpp) at ss_cold, tt and ss_hot (a scratch copy of buf_duty.sp, not in CI)
+  still shows E going part way (to 72 % of VD) 8 times in 6 of the 18 runs; OUT filters
+  it, and CLK_RAW's worst excursion inside a pulse is 6 % of vdd (ss_hot). A faster lock
+  of the loop (hysteresis taken from E, or a latch in the comparator) is open. In the CI
+  run of 9f064a8, buf_duty_runts is 0 at every corner.
+- Figures of the buffer alone (buf_qual in the CI run of 9f064a8, schematic):
+  qualification 0.146 to 0.187 Vpp over the five corners, duty at 1.1 x 49.7 to 52.7 %,
+  34 uA at tt (70 uA at ff_hot), 40 to 51 fF on XG, no runts.
 
 ### Sequencer (santos_seq)
 - **CLK_OUT unknown after reset while CLK_RAW is high.** The gate latch had no reset and is
