@@ -3,7 +3,7 @@
 #   make            build everything from source, then the main job: the whole circuit
 #                   (sequencer co-simulated) at tt in both speeds, with its figures
 #   make test       what CI runs: unit tests, logic checks, then `signoff run` whole
-#   make gmid       regenerate the gm/ID tables (docs/gmid/gmid_tt.csv)
+#   make gmid       regenerate the gm/ID tables (doc/gmid/gmid_tt.csv)
 #   make BENCH      one bench at one corner (CORNER=tt by default): negres run idd pd
 #                   wake dead endelay reenable reg_detect buf_qual buf_duty
 #
@@ -20,7 +20,10 @@ CORNER   ?= tt
 BUILD    ?= build
 BENCHES  := negres run idd pd wake dead endelay reenable reg_detect buf_qual buf_duty
 
-.PHONY: all test kit gmid pytest pending $(BENCHES)
+LAYOUT_CELLS := santos_core santos_bias santos_reg santos_buf
+MAGICRC   = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+.PHONY: all test kit gmid pytest pending layout $(BENCHES)
 
 all: kit seq
 	$(SIGNOFF) sim $(CONFIG) run --corner tt
@@ -32,7 +35,7 @@ kit:
 	@if [ ! -f "$(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice" ]; then echo "error: kit $(PDK) has no ngspice models (libs.tech/combined/sky130.lib.spice)" >&2; exit 1; fi
 
 gmid: kit
-	$(PYTHON) tools/gmid.py docs/gmid/gmid_tt.csv
+	$(PYTHON) tools/gmid.py doc/gmid/gmid_tt.csv
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -40,13 +43,25 @@ pytest:
 $(BENCHES): kit seq
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
+# Each block's Magic script places the kit's generators and draws its wires; the PNG
+# of each block (doc/layout_CELL.png) is made from the GDS by KLayout.
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds) $(LAYOUT_CELLS:%=doc/layout_%.png)
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl | kit
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	@test -s $@ || { cat build/layout/$*.log; echo "error: $@ was not written" >&2; exit 1; }
+
+doc/layout_%.png: build/layout/%.gds tools/layout_png.py
+	klayout -zz -r tools/layout_png.py -rd gds=$< -rd png=$@
+
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
 test: kit seq pytest seq-cosim
 	@$(SIGNOFF) run $(CONFIG); rc=$$?; \
-	  echo "== the specification table of this run (the figures that README.md and docs/ cite)"; \
+	  echo "== the specification table of this run (the figures that README.md and doc/ cite)"; \
 	  cat build/signoff/santos/spec/table.md || rc=1; \
 	  echo "== wall time of each bench (review R13)"; $(PYTHON) tools/bench_times.py build/signoff/santos; \
 	  $(MAKE) --no-print-directory pending; exit $$rc

@@ -14,7 +14,7 @@
 * - WAKE rises a fixed delay (about 15 us at tt) after ENA: the sequencer's counter is
 *   held in reset until the bias, VGB, XG's DC and the buffer have settled.
 * ENA low opens every path from VDDA to VSSA (each holds an off device with L >= 0.5 um)
-* and clamps every bias net. Sizes from docs/gmid/gmid_tt.csv (tools/gmid.py).
+* and clamps every bias net. Sizes from doc/gmid/gmid_tt.csv (tools/gmid.py).
 *
 * Ports: VDDA VSSA EN HOLD BOOST ENA IREF VGB ITAIL ITH WAKE
 *   IREF, ITAIL: currents sourced into the port. ITH: current sunk from the port.
@@ -132,13 +132,7 @@ XMW1N WB CW VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.121
 XMW2P WAKE WB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMW2N WAKE WB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Estimated wire loads (schematic only): ENA runs to all four blocks, IREF to the core
-* and the regulator, ITAIL and ITH to the regulator, VGB to the core.
-CWENA ENA VSSA 40f
-CWIREF IREF VSSA 20f
-CWITAIL ITAIL VSSA 15f
-CWITH ITH VSSA 15f
-CWVGB VGB VSSA 15f
+* Estimated wire load inside the block (schematic only)
 CWVP VP VSSA 10f
 * M1R's p-well to deep n-well junction (about 5 x 6 um), as a capacitance on SR.
 CJSR SR VDDA 15f

@@ -169,9 +169,8 @@ XP8 ck1 HOLD VD VD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps
 XP5 CLK_RAW OUTB ck1 VD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Estimated wire loads (schematic only; dropped once the block is drawn):
-* XG: 10 fF, the branch from the XG net to Cc; B: 5 fF (Cf, Rfb, Ra, canceller);
+* B: 5 fF (Cf, Rfb, Ra, canceller);
 * OUT, OUTB: 3 fF each (dividers across the block).
-CWXG XG VSSA 10f
 CWB B VSSA 5f
 CWO OUT VSSA 3f
 CWOB OUTB VSSA 3f

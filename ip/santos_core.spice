@@ -3,7 +3,7 @@
 * follower on the C1/C2 divider; MS mirrors MD, which carries IREF less IDET (the
 * regulator sinks IDET from the IREF node). RB biases XG from VGB. ENA low clamps the
 * MD/MS gates low, so no current flows from VDDA.
-* Sizes from docs/gmid/gmid_tt.csv (tools/gmid.py); figures there are tt, |VDS| = 0.9 V.
+* Sizes from doc/gmid/gmid_tt.csv (tools/gmid.py); figures there are tt, |VDS| = 0.9 V.
 * Re(Zc) = -gm C1 C2 / (w^2 (C1C2 + C3(C1+C2))^2 + C3^2 gm^2), C3 = Cp + pin + on chip
 * (architecture section 2): optimum gm about 2.9 mS at C3 = 6.3 pF.
 *
@@ -36,7 +36,7 @@ XMS S GS VSSA VSSA sky130_fd_pr__nfet_01v8 w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5
 * source's gate cut the bias mirror's noise). RN 100 kohm of high_po (w 1 um, l 307 um,
 * 325 ohm/sq) with CN 1 pF plus MS's 0.45 pF of gate: tau about 0.15 us, 20 MHz ripple
 * from the detector down 19x; 4x faster than the regulator's RC node (0.6 us), short of
-* the plan's 10x (docs/design-notes.md).
+* the plan's 10x (doc/design-notes.md).
 XRN IREF GS VSSA sky130_fd_pr__res_high_po w=1 l=307
 XCN GS VSSA sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 m=1
 
@@ -52,9 +52,8 @@ XMIP ENB ENA VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd
 XMIN ENB ENA VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=1
 
 * Estimated wire loads (schematic only; dropped once the block is drawn):
-* XG: 40 fF of met4 route to the pad ring; S: 150 fF, C1's bottom plate (2,500 um^2 of
+* S: 150 fF, C1's bottom plate (2,500 um^2 of
 * met3 over substrate) and the M1/MS route; GS: 10 fF.
-CWXG XG VSSA 40f
 CWS S VSSA 150f
 CWGS GS VSSA 10f
 .ends santos_core

@@ -11,11 +11,11 @@
 * Regulation sits near mean I5 = ITH: I0(x) = K r / (1 - r), r = ITH/ITAIL = 0.5 at 27 C,
 * x about 3.7 (3.9 with the excess that IDET needs), n UT = 48 mV measured on the pair at
 * its operating point (the PMOS pair of a first cut had n UT = 60 mV and did not regulate
-* below 0.8 Vpp, docs/design-notes.md): 0.53 Vpp at XG with alpha 0.71.
+* below 0.8 Vpp, doc/design-notes.md): 0.53 Vpp at XG with alpha 0.71.
 * r falls with temperature (santos_bias) so the swing stays flat (R5).
 * The pair's gate bias is the IREF node (MD's VGS, about 0.7 V): VS sits one weak-inversion
 * VGS below, about 0.2 V, enough for the tail MT (Vdsat 0.1 V) and under MAV's drain.
-* Sizes from docs/gmid/gmid_tt.csv (tools/gmid.py).
+* Sizes from doc/gmid/gmid_tt.csv (tools/gmid.py).
 *
 * Ports: VDDA VSSA XG ITAIL ITH IREF ENA
 *   ITAIL: the tail current, sourced into the port by santos_bias (about 1 uA at 27 C).

@@ -1,12 +1,22 @@
-* santos_xo: analog top of the santos 20 MHz one-pin crystal oscillator (wiring only).
-* The crystal connects between XG and the board's ground; the sequencer santos_seq
-* (rtl/santos_seq.sv) takes CLK_RAW and WAKE and returns HOLD and BOOST.
-* Ports: VDDA VSSA XG EN HOLD BOOST CLK_RAW WAKE
-*   WAKE (added to the plan's port list): high once the bias has settled after enable;
-*   the sequencer's counter is held in reset until then.
+*------------------------------------------------------------------------------
+* santos_xo.spice  analog top of the santos oscillator, wiring only
+*------------------------------------------------------------------------------
+* WAKE is high once the bias has settled after enable; the sequencer's counter is
+* held in reset until then.
 .subckt santos_xo VDDA VSSA XG EN HOLD BOOST CLK_RAW WAKE
-XBIAS VDDA VSSA EN HOLD BOOST ENA IREF VGB ITAIL ITH WAKE santos_bias
-XCORE VDDA VSSA XG IREF VGB ENA santos_core
-XREG VDDA VSSA XG ITAIL ITH IREF ENA santos_reg
-XBUF VDDA VSSA XG ENA CLK_RAW santos_buf
+XBIAS  VDDA VSSA EN HOLD BOOST ENA IREF VGB ITAIL ITH WAKE  santos_bias
+XCORE  VDDA VSSA XG IREF VGB ENA                            santos_core
+XREG   VDDA VSSA XG ITAIL ITH IREF ENA                      santos_reg
+XBUF   VDDA VSSA XG ENA CLK_RAW                             santos_buf
+
+*---- estimated wires between the blocks ----
+* XG     met4 from the pad ring to the core, with branches to the regulator and buffer
+* ENA    to the clamps of all four blocks
+CWXG     XG     VSSA  40f
+CWXGB    XG     VSSA  10f
+CWENA    ENA    VSSA  40f
+CWIREF   IREF   VSSA  20f
+CWITAIL  ITAIL  VSSA  15f
+CWITH    ITH    VSSA  15f
+CWVGB    VGB    VSSA  15f
 .ends santos_xo

@@ -37,7 +37,7 @@ Files: `ip/santos_core.spice`, `ip/santos_bias.spice`, `ip/santos_reg.spice`,
 `ip/santos_buf.spice` (one block each, sizes and their reasons beside the devices),
 `ip/santos_xo.spice` (the analog top, wiring), `rtl/santos_seq.sv` (the sequencer),
 `benches/` (ngspice decks), `tools/` (measurement module, post scripts, gm/ID tables,
-command benches), `docs/` (gm/ID tables, design notes, review table).
+command benches), `doc/` (gm/ID tables, design notes, review table).
 
 ## Results
 
