@@ -20,7 +20,7 @@ CORNER   ?= tt
 BUILD    ?= build
 BENCHES  := negres run idd pd wake dead endelay reenable reg_detect buf_qual buf_duty
 
-LAYOUT_CELLS := santos_core santos_bias santos_reg santos_buf
+LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/santos_*.tcl))
 MAGICRC   = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 .PHONY: all test kit gmid pytest pending layout $(BENCHES)
@@ -40,7 +40,7 @@ gmid: kit
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-$(BENCHES): kit seq
+$(BENCHES): kit seq layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # Each block's Magic script places the kit's generators and draws its wires; the PNG
@@ -59,7 +59,7 @@ pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-test: kit seq pytest seq-cosim
+test: kit seq layout pytest seq-cosim
 	@$(SIGNOFF) run $(CONFIG); rc=$$?; \
 	  echo "== the specification table of this run (the figures that README.md and doc/ cite)"; \
 	  cat build/signoff/santos/spec/table.md || rc=1; \

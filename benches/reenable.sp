@@ -5,11 +5,11 @@
 * sequencer's count is held in reset until WAKE (santos_bias's wake timer), so the gate
 * opens only on a settled bias. Own row reenable_duty: reenable.duty_pct 45..55 from the
 * first gated cycle; gated_cycles and runts as in the run bench.
-* Preset as in benches/run.sp (VPRE charges Cs during the operating point), here with the
-* analog off: 225 V on Cs gives about 0.47 Vpp at XG (200 V gave 0.418). WAKE comes 12 to
+* Preset as in benches/run.sp (IPRE carries the motional current through the operating
+* point), here with the analog off: 0.2835 mA gives about 0.47 Vpp at XG. WAKE comes 12 to
 * 26 us after EN over the corners (benches/wake.sp), READY 13 us later: 44 us leaves more
 * than 50 gated cycles.
-.param vdd=1.8 fast=0 vcs0=225 t_en=1u t_stop=44u
+.param vdd=1.8 fast=0 ipre=0.2835m t_en=1u t_stop=44u
 
 .include ../ip/santos_xo.spice
 .include seq_ams.spice
@@ -30,9 +30,9 @@ CLRDY ready 0 10f
 CP xg 0 5p
 CPIN xg 0 1p
 CS xg xm1 10f
-VPRE xm1 xm2 pwl(0 {-vcs0} 10p 0)
-LS xm2 xm3 6.3m
-RS xm3 0 40
+LS xm1 xm2 6.3m
+RS xm2 0 40
+IPRE xm1 xm2 pwl(0 {ipre} 0.1n 0)
 
 .option method=trap
 .tran 0.5n {t_stop} 0 0.5n

@@ -21,6 +21,20 @@ proc paint_um {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# contacts from one level to another on one rectangle (0 li, 1 met1 .. 4 met4),
+# with each metal grown 0.09 um around it for its enclosure; via3 needs 0.32 um
+proc stack_um {from to x1 y1 x2 y2} {
+    set cuts   {mcon via1 via2 via3}
+    set metals {locali metal1 metal2 metal3 metal4}
+    for {set k $from} {$k <= $to} {incr k} {
+        paint_um [lindex $metals $k] [expr {$x1 - 0.09}] [expr {$y1 - 0.09}] \
+                                     [expr {$x2 + 0.09}] [expr {$y2 + 0.09}]
+    }
+    for {set k $from} {$k < $to} {incr k} {
+        paint_um [lindex $cuts $k] $x1 $y1 $x2 $y2
+    }
+}
+
 # a port: a label on metal in the top cell
 proc port_um {name layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um

@@ -1,18 +1,10 @@
 #!/usr/bin/env python3
-"""idd: the regulated swing on transistors and the supply current there (row idd_run).
-
-A command bench for signoff: each run is the whole analog circuit at normal speed
-(BOOST low) with the crystal preset to a swing (as in benches/run.sp); after the
-regulator's RC node has settled (2 us) the envelope's growth rate sigma is fitted over
-2..7 us (tools/measure.py). sigma falls as the swing rises; bisection on the preset
-finds the swing where sigma = 0, the swing that the amplitude loop holds (review R4:
-the regulated swing found on transistors). The supply current of VDDA, averaged over
-the same window, is interpolated there.
-
-Uses $SIGNOFF_HEADER (models, temperature, vdd) and $SIGNOFF_NETLIST (the cells) in its
-own decks, in $SIGNOFF_DIR; prints swing_vpp, idd_ua and the runs it made. Exits
-non-zero if a run fails or the bracket does not hold a sign change.
-"""
+#------------------------------------------------------------------------------
+# idd.py  regulated swing and supply current on transistors
+#------------------------------------------------------------------------------
+# Each run presets the motional current for a swing and fits the envelope's growth
+# rate over 2..7 us; bisection finds the swing where it is zero, the swing that the
+# amplitude loop holds, and the supply current is interpolated there.
 
 import os
 import subprocess
@@ -27,7 +19,7 @@ import measure as m  # noqa: E402
 
 F0 = 20e6
 WINDOW = (2e-6, 7e-6)
-VCS0_PER_VPP = 430.0   # preset voltage on Cs for 1 Vpp at XG (benches/run.sp: 172 V for 0.40 Vpp at tt)
+IPRE_PER_VPP = 0.542e-3   # motional current for 1 Vpp at XG (benches/run.sp)
 
 BODY = """
 .include {root}/ip/santos_xo.spice
@@ -43,9 +35,9 @@ CWAKE wake 0 5f
 CP xg 0 5p
 CPIN xg 0 1p
 CS xg xm1 10f
-VPRE xm1 xm2 pwl(0 {vneg} 10p 0)
-LS xm2 xm3 6.3m
-RS xm3 0 40
+LS xm1 xm2 6.3m
+RS xm2 0 40
+IPRE xm1 xm2 pwl(0 {ipre} 0.1n 0)
 .ic v(xdut.xbias.gsw)={{vdd}}
 .option method=trap
 .tran 0.5n {t_stop} 0 0.5n
@@ -60,14 +52,14 @@ wrdata xg.txt v(xg)
 """
 
 
-def simulate(folder, vcs0):
+def simulate(folder, ipre):
     """One preset run; returns (mean swing Vpp, sigma 1/s, mean supply current A)."""
     folder.mkdir(parents=True, exist_ok=True)
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     deck = folder / "idd.sp"
-    deck.write_text(f"* idd preset vcs0 = {vcs0:.1f} V\n{header}\n{cells}\n" + BODY.format(
-        root=ROOT, vneg=-vcs0, t_stop=WINDOW[1], t_from=WINDOW[0], t_to=WINDOW[1]))
+    deck.write_text(f"* idd preset {ipre * 1e3:.4f} mA\n{header}\n{cells}\n" + BODY.format(
+        root=ROOT, ipre=ipre, t_stop=WINDOW[1], t_from=WINDOW[0], t_to=WINDOW[1]))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     (folder / "idd.log").write_text(done.stdout + done.stderr)
     errors = [line for line in done.stdout.splitlines() if line.lower().startswith(("error", "fatal"))]
@@ -86,7 +78,7 @@ def main():
     runs = []
 
     def at(vpp):
-        runs.append((vpp, *simulate(base / f"run{len(runs)}", vpp * VCS0_PER_VPP)))
+        runs.append((vpp, *simulate(base / f"run{len(runs)}", vpp * IPRE_PER_VPP)))
         print(f"preset {vpp:.4f} Vpp: swing {runs[-1][1]:.4f} Vpp, sigma {runs[-1][2]:.4g} 1/s, "
               f"idd {runs[-1][3] * 1e6:.2f} uA")
         return runs[-1][2]
