@@ -23,7 +23,7 @@ BENCHES  := negres run idd pd wake dead endelay reenable reg_detect buf_qual buf
 LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/santos_*.tcl))
 MAGICRC   = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all test kit gmid pytest pending layout $(BENCHES)
+.PHONY: all test kit gmid pytest pending layout rneg-sweep crossings $(BENCHES)
 
 all: kit seq
 	$(SIGNOFF) sim $(CONFIG) run --corner tt
@@ -55,15 +55,37 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl | kit
 doc/layout_%.png: build/layout/%.gds tools/layout_png.py
 	klayout -zz -r tools/layout_png.py -rd gds=$< -rd png=$@
 
+# Recorded runs outside CI (doc/corner-crossings.md): Rneg against M1's gm (review R2),
+# and each block's shortest bench at the corner crossings of benches/crossings.toml.
+CROSSINGS := ss_cold,x_ff_hot_lowv,x_ss_cold_rclow,x_ff_hot_rchigh,x_sf,x_fs
+
+rneg-sweep: kit layout
+	$(SIGNOFF) sim benches/crossings.toml rneg_sweep --corner tt,ss_hot,ff_cold
+
+crossings: kit seq layout
+	@mkdir -p build/crossings
+	set -o pipefail; for bench in negres wake reg_detect buf_qual; do \
+	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) | tee build/crossings/$$bench.log || exit 1; \
+	done
+
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
+# Every configuration in signoff/ is run whole: the models configuration with the
+# whole circuit, and one analog configuration a drawn block. Core-second budgets are
+# from the CI plan: 11,000 for make test in all.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: kit seq layout pytest seq-cosim
-	@$(SIGNOFF) run $(CONFIG); rc=$$?; \
-	  echo "== the specification table of this run (the figures that README.md and doc/ cite)"; \
-	  cat build/signoff/santos/spec/table.md || rc=1; \
-	  echo "== wall time of each bench (review R13)"; $(PYTHON) tools/bench_times.py build/signoff/santos; \
-	  $(MAKE) --no-print-directory pending; exit $$rc
+	@rc=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config || rc=1; \
+	  echo "== specification table of $$name (the figures that README.md and doc/ cite)"; \
+	  cat build/signoff/$$name/spec/table.md || rc=1; \
+	done; \
+	echo "== wall time and core-seconds of each bench (review R13, R23)"; \
+	$(PYTHON) tools/bench_times.py 11000 $(CONFIGS:signoff/%.toml=build/signoff/%) || rc=1; \
+	$(MAKE) --no-print-directory pending; exit $$rc
 
 -include mk/*.mk
