@@ -1,14 +1,6 @@
-# santos: 20 MHz one-pin Santos crystal oscillator macro for SKY130.
-#
-#   make            build everything from source, then the main job: the whole circuit
-#                   (sequencer co-simulated) at tt in both speeds, with its figures
-#   make test       what CI runs: unit tests, logic checks, then `signoff run` whole
-#   make gmid       regenerate the gm/ID tables (doc/gmid/gmid_tt.csv)
-#   make BENCH      one bench at one corner (CORNER=tt by default): negres run idd pd
-#                   wake dead endelay reenable reg_detect buf_qual buf_duty
-#
-# Needs: ngspice 45 with d_cosim (ivlng), Icarus Verilog, Python 3 with numpy and pytest,
-# the process kit under $PDK_ROOT ($PDK, default sky130A), and the sign-off tool `signoff`.
+#------------------------------------------------------------------------------
+# Makefile  build, benches and sign-off of santos
+#------------------------------------------------------------------------------
 
 SHELL    := bash
 PDK      ?= sky130A

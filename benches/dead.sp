@@ -1,7 +1,7 @@
-* dead: a dead crystal (no motional arm: only its Cp and the 1 pF of pin) must leave READY
-* and CLK_OUT low. The whole circuit with the sequencer co-simulated, as benches/run.sp,
-* from a settled bias, with WAKE released early in the run; 34 us, the run bench's length.
-* Own row dead_crystal: dead.clk_out_edges = 0 and dead.ready_edges = 0 (max 0).
+*------------------------------------------------------------------------------
+* dead.sp  a dead crystal leaves READY and CLK_OUT low
+*------------------------------------------------------------------------------
+* No motional arm, only Cp and the pin; the sequencer co-simulated as in run.sp.
 .param vdd=1.8 fast=0 t_stop=34u
 
 .include ../ip/santos_xo.spice

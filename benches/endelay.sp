@@ -1,8 +1,7 @@
-* endelay: santos_bias's EN delay, the longest the analog stays on after EN falls while
-* the sequencer's gate is open (HOLD high). A second review's case 3: the stop request
-* crosses two CLK_RAW flops, so the analog must stay on for at least 200 ns at every
-* corner. Own row en_delay: endelay.en_delay_ns >= 200. Also printed: en_on_ns, EN rising
-* to the analog enable (ENA) rising.
+*------------------------------------------------------------------------------
+* endelay.sp  EN delay of santos_bias with the gate held open
+*------------------------------------------------------------------------------
+* HOLD stays high, as when the gate is open and the crystal has stopped.
 .param vdd=1.8
 .include ../ip/santos_xo.spice
 

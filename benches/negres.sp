@@ -1,10 +1,8 @@
-* negres: small-signal negative resistance that the crystal's motional arm sees at XG,
-* at start-up bias (no swing yet: the regulator's IDET is 0), both speeds.
-* Two copies of the whole analog circuit in one deck: XN at normal speed (BOOST low),
-* XF at fast-start (BOOST high). The crystal's motional arm is removed; its Cp (5 pF) and
-* the 1 pF of pin stay. An ac current of 1 A pushed into XG gives Zc = v(XG); the post
-* script prints -Re(Zc) at 20 MHz (tools/measure.py: rneg_from_ac).
-* Rows: rneg_normal (negres.rneg_normal_ohm >= 120), rneg_fast (negres.rneg_fast_ohm >= 160).
+*------------------------------------------------------------------------------
+* negres.sp  Rneg seen by the motional arm, whole circuit, both speeds
+*------------------------------------------------------------------------------
+* Two copies of the analog top: XN at normal speed (BOOST low), XF at fast-start.
+* The motional arm is removed, Cp and the pin stay; 1 A of ac into XG gives Zc = v(XG).
 .param vdd=1.8
 .include ../ip/santos_xo.spice
 

@@ -1,8 +1,9 @@
-* pd: power-down current of the analog blocks (row ipd: pd.ipd_na <= 1000 nA at 125 C and
-* 1.98 V, tt/ss/ff). EN low from the start; the sequencer is in reset, so HOLD is low and
-* BOOST follows FAST: FAST high here, the case where BOOST is high during power-down.
-* The current is taken from a transient (an operating point that fails over to a transient
-* one can leave nodes unsettled): the mean of VDDA's current over 4..5 us.
+*------------------------------------------------------------------------------
+* pd.sp  power-down current of the analog blocks
+*------------------------------------------------------------------------------
+* FAST is high, the case where BOOST is high in power-down. The current is the mean
+* over 4..5 us of a transient: an operating point that falls back to a transient one
+* can leave nodes unsettled.
 .param vdd=1.8
 .include ../ip/santos_xo.spice
 

@@ -1,14 +1,11 @@
-* reenable: EN rises while the crystal still rings (a second review, case 1). Firmware
-* dropped EN for about 50 us; the crystal decays with 2 Ls/Rs = 315 us, so XG still swings
-* about 0.47 Vpp, now around 0 V (VGB was clamped low and XG followed through RB). At
-* t_en, EN rises: VGB and XG's DC recover, the buffer may toggle at once, but the
-* sequencer's count is held in reset until WAKE (santos_bias's wake timer), so the gate
-* opens only on a settled bias. Own row reenable_duty: reenable.duty_pct 45..55 from the
-* first gated cycle; gated_cycles and runts as in the run bench.
-* Preset as in benches/run.sp (IPRE carries the motional current through the operating
-* point), here with the analog off: 0.2835 mA gives about 0.47 Vpp at XG. WAKE comes 12 to
-* 26 us after EN over the corners (benches/wake.sp), READY 13 us later: 44 us leaves more
-* than 50 gated cycles.
+*------------------------------------------------------------------------------
+* reenable.sp  EN rises while the crystal still rings
+*------------------------------------------------------------------------------
+* EN was low for about 50 us; the crystal decays with 2 Ls/Rs = 315 us, so XG still
+* swings about 0.47 Vpp around 0 V. The preset is the motional current through the
+* operating point as in run.sp, here with the analog off (0.2835 mA for 0.47 Vpp).
+* WAKE comes 12 to 26 us after EN; READY 13 us later, so 44 us leaves more than 50
+* gated cycles.
 .param vdd=1.8 fast=0 ipre=0.2835m t_en=1u t_stop=44u
 
 .include ../ip/santos_xo.spice

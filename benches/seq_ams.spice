@@ -1,23 +1,11 @@
-* santos_seq_ams: the sequencer santos_seq (rtl/santos_seq.sv) as a mixed-signal
-* block for ngspice 45: adc_bridge inputs, Icarus through d_cosim, dac_bridge
-* outputs through a source resistance. Build the Icarus file first: make seq.
-* Needs .param vdd (the VDDD supply, 1.8 V in the benches) in the calling deck.
-* signoff replaces $ROOT by the project's root; make seq-cosim does the same.
-*
-* Delays: XSPICE bridges and d_cosim default to 1 ns each, 2 % of a 50 ns period
-* apiece, which would move CLK_OUT by ~3 ns; every delay is set here to what the
-* sky130_fd_sc_hd cells of the synthesised block would give at tt (liberty
-* sky130_fd_sc_hd__tt_025C_1v80):
-*   adc_bridge rise/fall 50 ps  the input cell that each pin drives (an hd buffer or
-*                               clock buffer at light load, 40..60 ps)
-*   d_cosim delay 200 ps        the logic itself, which Icarus runs at zero delay:
-*                               dlclkp_1 CLK to GCLK ~0.1..0.15 ns at light load, a
-*                               flip-flop's clock to Q ~0.3 ns; one figure for all outputs
-*   dac_bridge t_rise/t_fall 100 ps  the output cell's own edge; the series resistor and
-*                               the load then shape the edge seen by the analog side
-* Inputs: in_low = in_high = vdd/2, so an input is never 'unknown': an x on clk_raw
-* would count as an extra edge in Icarus (0->x and x->1 are both posedges). The
-* bridge has no hysteresis: drive it with edges, as santos_buf's output stage does.
+*------------------------------------------------------------------------------
+* seq_ams.spice  santos_seq as a mixed-signal block for ngspice
+*------------------------------------------------------------------------------
+* Bridge and d_cosim delays default to 1 ns each, which would move CLK_OUT by
+* about 3 ns; each is set to what the synthesised hd cells give at tt: input cell
+* 50 ps, the logic 200 ps, the output cell's edge 100 ps. in_low = in_high = vdd/2,
+* so an input is never unknown: an x on clk_raw would count as an edge in Icarus.
+* signoff and make seq-cosim replace $ROOT by the project's root.
 
 .subckt santos_seq_ams VDDD VSSD CLK_RAW EN FAST WAKE CLK_OUT READY BOOST HOLD
 

@@ -1,12 +1,9 @@
-* wake: EN steps from power-down, with every node at its clamp; the crystal is connected
-* (its motional arm at rest). Rows: buf_start (wake.buf_settle_us <= 20: the buffer's
-* self-biased inverter input settled at its trip point) and bias_start (wake.bias_settle_us
-* <= 20: IREF within 2 % of its final value, PTAT cell and its start-up included).
-* IREF is read as MD's gate voltage: 2 % of MD's current is 0.02/(gm/ID) = 1.1 to 1.8 mV
-* over the corners (gm/ID 11 to 18), so the bench asks for 1 mV, the tighter bound.
-* R11: the step of XG from its clamp to its bias kicks the motional arm; the post script
-* prints the XG swing that it leaves (kick_mvpp), kept apart from every start-up figure.
-* Also printed: wake_us, EN rising to WAKE rising (the sequencer's count is held until then).
+*------------------------------------------------------------------------------
+* wake.sp  wake from power-down with every node at its clamp
+*------------------------------------------------------------------------------
+* IREF is read as MD's gate voltage: 2 % of its current is 1.1 to 1.8 mV over the
+* corners (gm/ID 11 to 18), so the post script asks for 1 mV. The kick that XG's
+* step to its bias gives the motional arm is printed apart (kick_mvpp).
 .param vdd=1.8 t_en=1u
 .include ../ip/santos_xo.spice
 

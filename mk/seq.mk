@@ -1,15 +1,6 @@
-# seq.mk: the sequencer santos_seq, its d_cosim build and its checks.
-# Included by the top Makefile (-include mk/*.mk); also runs alone:
-#   make -f mk/seq.mk seq-bench
-#
-#   make seq          build/seq/santos_seq_cosim, the Icarus file that d_cosim loads
-#                     (sim_args in benches/seq_ams.spice)
-#   make seq-bench    self-checking Icarus bench tests/seq/santos_seq_tb.sv, signoff's bench
-#                     seq: failures and unknown outputs as figures (rows seq_bench, seq_reset)
-#   make seq-cosim    ngspice deck tests/seq/cosim.sp through benches/seq_ams.spice
-#   make seq-gl       the same Icarus bench on a Yosys netlist mapped to
-#                     sky130_fd_sc_hd at tt (zero delay; not the flow's netlist)
-# Each check fails (non-zero exit) on a failed check, a missing PASS line or a crash.
+#------------------------------------------------------------------------------
+# seq.mk  the sequencer: d_cosim build, Icarus bench, checks
+#------------------------------------------------------------------------------
 
 # Keep the including Makefile's default goal.
 _seq_default_goal := $(.DEFAULT_GOAL)

@@ -1,35 +1,6 @@
-// santos_seq: start-up sequencer of the santos 20 MHz crystal oscillator macro
-// (architecture section 4; review findings R6, R8).
-//
-//  - wake low (the analog is off, or its bias has not settled) resets everything
-//    asynchronously; its release is synchronised by two flops on rising clk_raw.
-//  - After the release, 256 rising clk_raw edges are counted; then ready rises and
-//    stays high until reset. Seen from wake: ready rises on the 258th rising edge
-//    after wake rose (2 synchroniser edges + 256 counted edges).
-//  - boost = fast & ~ready, combinational from the pin.
-//  - clk_out = clk_raw AND a latch transparent while clk_raw is low (glitch-free
-//    gate): the gate opens and closes only on a low phase, so every clk_out pulse
-//    is a whole clk_raw high phase. It opens once ready and the synchronised en
-//    are both high.
-//  - en is asynchronous to clk_raw and reaches the gate latch only through two
-//    clk_raw flops (first on the rising edge, second on the falling edge): no
-//    asynchronous path from en to the latch or to clk_out.
-//  - hold = the latch's output: high while the gate is open. santos_bias keeps
-//    the analog on while hold is high, for at most its EN delay (>= 200 ns).
-//
-// Worst case from en falling to hold falling, clock period T, high phase t_high:
-//   en falls just after the aperture of a rising edge -> en_s1 takes it on the
-//   next rising edge (<= T later); en_s2 takes it on the following falling edge
-//   (+ t_high); the latch is transparent from that same falling edge, so hold
-//   falls t_cq(en_s2) + t_dq(latch) later:
-//     t_en_hold <= T + t_high + t_cq + t_dq = 50 + 25 + ~1 = ~76 ns at 20 MHz and
-//     50 % duty (~81 ns at a 60 % high phase), against the >= 200 ns EN delay.
-//   Best case about t_high (25 ns). en_s1 has the high phase (>= 20 ns at 20 MHz)
-//   to resolve metastability before en_s2 samples it: ample for sky130 flops.
-//
-// Reset: wake low clears the latch as well as the flops (see the latch below).
-//
-// Size: 2 + 9 + 2 flip-flops, one latch, a 9-bit incrementer and three gates.
+//------------------------------------------------------------------------------
+// santos_seq.sv  start-up sequencer: edge count, glitch-free gate, boost
+//------------------------------------------------------------------------------
 
 module santos_seq (
   input  logic clk_raw,  // santos_buf output; toggles only above the qualification swing
@@ -64,8 +35,11 @@ module santos_seq (
   // FAST moves BOOST at once before ready; no effect after.
   assign boost = fast & ~ready;
 
-  // EN synchroniser: first stage on the rising edge, second on the falling edge
-  // (halves the stop latency; a high phase of resolution time is ample at 20 MHz).
+  // EN synchroniser: first stage on the rising edge, second on the falling edge.
+  // This halves the stop latency: EN falling to HOLD falling is at most
+  // T + t_high + t_cq + t_dq, about 76 ns at 20 MHz (81 ns at a 60 % high phase),
+  // inside santos_bias's EN delay of at least 200 ns. en_s1 has a whole high phase
+  // to resolve metastability before en_s2 samples it.
   logic en_s1, en_s2;
   always_ff @(posedge clk_raw or negedge wake)
     if (!wake) en_s1 <= 1'b0;

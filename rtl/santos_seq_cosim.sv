@@ -1,9 +1,9 @@
-// santos_seq_cosim: santos_seq behind one input and one output vector, for
-// ngspice's d_cosim with Icarus (simulation="ivlng"). d_cosim maps the first
-// node of its input list to the vector's most significant bit, so the instance
-// lists [clk_raw en fast wake] and [clk_out ready boost hold] in that order.
-// The time unit equals the precision (1 ps) so that ivlng's tick length and
-// Icarus's simulation ticks are the same whichever of the two it reads.
+//------------------------------------------------------------------------------
+// santos_seq_cosim.sv  santos_seq behind vectors for ngspice's d_cosim
+//------------------------------------------------------------------------------
+// d_cosim maps the first node of its input list to the vector's most significant
+// bit. The time unit equals the precision (1 ps), so that ivlng's tick and
+// Icarus's ticks agree whichever of the two it reads.
 `timescale 1ps/1ps
 
 module santos_seq_cosim (

@@ -1,4 +1,6 @@
-"""pytest set-up shared by the project's tests: tools/ is importable (measure, kit, ...)."""
+#------------------------------------------------------------------------------
+# conftest.py  pytest set-up: tools/ importable
+#------------------------------------------------------------------------------
 
 import sys
 from pathlib import Path

@@ -1,6 +1,7 @@
-"""A missing process kit stops make, the benches and the project's scripts with a
-message that names what is missing (PDK_ROOT unset, or a kit name that is not there:
-the made-up name nokit)."""
+#------------------------------------------------------------------------------
+# test_kit.py  a missing kit stops with the name of what is missing
+#------------------------------------------------------------------------------
+# A wrong kit name is the made-up name nokit.
 
 import os
 import subprocess

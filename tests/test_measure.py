@@ -1,11 +1,9 @@
-"""Tests of tools/measure.py against closed forms.
-
-Two ngspice runs (no process kit) of an analytic RLC with an ideal negative
-resistance, a test fixture only (tests/cases/rlc_negres_*.sp), and synthetic
-numpy waveforms on non-uniform time grids like ngspice's. Each tolerance is set
-from the numerics of its case (grid step, interpolation error, integration
-method), as its comment says. Run: python3 -m pytest tests/test_measure.py
-"""
+#------------------------------------------------------------------------------
+# test_measure.py  tests of tools/measure.py against closed forms
+#------------------------------------------------------------------------------
+# An analytic RLC with an ideal negative resistance (tests/cases/rlc_negres_*.sp), run in
+# ngspice with no kit, and synthetic waveforms on non-uniform time grids like ngspice's.
+# Each tolerance comes from the numerics of its case, as its comment says.
 
 import math
 import re

@@ -1,19 +1,11 @@
 #!/usr/bin/env python3
-"""gm/ID tables of the kit's 1.8 V nfet_01v8, pfet_01v8 and pfet_01v8_lvt, from ngspice DC sweeps.
-
-For each device, channel length and temperature the gate is swept at |VDS| = 0.9 V
-with the body on the source (the santos core's M1 sits in deep n-well with its body on
-its source; the other devices have their sources on a rail). The sweep is then read at
-fixed gm/ID values. Columns:
-  gm_id    gm/ID (1/V)
-  id_w     drain current per um of width (uA/um)
-  vgs      |VGS| (V)
-  vth      |VTH| from the model at that bias (V)
-  gm_gds   intrinsic gain gm/gds
-  cgg_w    gate capacitance per um of width (fF/um)
-  ft       transit frequency gm/(2 pi cgg) (GHz)
-Usage: gmid.py OUT.csv   (writes the table; its first lines name this generator)
-"""
+#------------------------------------------------------------------------------
+# gmid.py  gm/ID tables of the 1.8 V devices from ngspice sweeps
+#------------------------------------------------------------------------------
+# |VDS| = 0.9 V with the body on the source. Columns: gm_id (1/V), id_w (uA/um), vgs,
+# vth (V), gm_gds, cgg_w (fF/um), ft (GHz).
+#
+#     gmid.py OUT.csv
 
 import subprocess
 import sys

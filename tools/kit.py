@@ -1,9 +1,6 @@
-"""Where the process kit lies, and a clear stop when it is missing.
-
-Every project script that runs ngspice on the kit's models finds them here, so
-that a missing PDK_ROOT or a wrong kit name stops with one message naming what
-is missing.
-"""
+#------------------------------------------------------------------------------
+# kit.py  location of the process kit, with a clear stop when missing
+#------------------------------------------------------------------------------
 
 import os
 import sys

@@ -1,14 +1,8 @@
-"""Figures from ngspice output: the one measurement module of every santos bench.
-
-Benches write their vectors with ngspice `wrdata` into their run folder; a post
-script reads them here and prints figures as lines `name = number`. Every
-function raises MeasureError with a message when its data cannot give the figure
-(an empty or malformed file, a waveform that never crosses, too few cycles): a
-figure is never made up from zeros. A post script that lets the error through,
-or wraps its body in `main()`, exits non-zero with that message.
-
-numpy only; Python 3.11.
-"""
+#------------------------------------------------------------------------------
+# measure.py  measurement module of the santos benches
+#------------------------------------------------------------------------------
+# Every function raises MeasureError when its data cannot give the figure (an empty or
+# malformed file, a waveform that never crosses, too few cycles), never a zero.
 
 import math
 import sys

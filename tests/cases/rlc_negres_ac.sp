@@ -1,8 +1,8 @@
-* rlc_negres_ac: test fixture of tools/measure.py (never part of the IP).
-* An ideal negative resistor -RN in series with C1, driven by an ac current
-* source through a 0 V sense source, so Z = v(p)/i(vsense) = -RN + 1/(j w C1).
-* RDC gives the node m a DC path for the operating point; it adds
-* 1/(w^2 C1^2 RDC) = 6.3e-5 ohm to Re(Z) at 20 MHz (1.3e-7 of RN).
+*------------------------------------------------------------------------------
+* rlc_negres_ac.sp  test fixture: ideal negative resistor in series with C1
+*------------------------------------------------------------------------------
+* Z = v(p)/i(vsense) = -RN + 1/(j w C1). RDC gives node m a DC path and adds
+* 6.3e-5 ohm to Re(Z) at 20 MHz (1.3e-7 of RN).
 .param rn=500 c1=1e-12 rdc=1e12
 I1 0 a dc 0 ac 1
 Vsense a p dc 0

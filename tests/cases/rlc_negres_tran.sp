@@ -1,10 +1,9 @@
-* rlc_negres_tran: test fixture of tools/measure.py (never part of the IP).
-* The specification's crystal motional arm (LS, CS, RS) in series with an ideal
-* negative resistor -RN and a series capacitor CL; the loop is a series RLC, so
-* its oscillation grows as exp(sigma t), sigma = (RN - RS) / (2 LS) exactly.
-* LS, CS resonate at 20.05 MHz; CL = 10 pF pulls that up by CS/(2 CL) = 5e-4.
-* RN - RS = 1000 ohm: sigma = 7.94e4 1/s, a time constant of 252 cycles, so
-* 1000 cycles (50 us) grow the swing 53-fold.
+*------------------------------------------------------------------------------
+* rlc_negres_tran.sp  test fixture: crystal arm with an ideal negative resistor
+*------------------------------------------------------------------------------
+* A series RLC: the swing grows as exp(sigma t), sigma = (RN - RS) / (2 LS) exactly.
+* RN - RS = 1000 ohm: sigma = 7.94e4 1/s, so 1000 cycles grow the swing 53-fold.
+* CL = 10 pF pulls the 20.05 MHz resonance up by CS/(2 CL) = 5e-4.
 .param ls=6.3e-3 cs=10e-15 rs=40 rn=1040 cl=10e-12
 * the small start: 10 mV across CS (uic), far above vntol = 1 uV
 L1 0 a {ls}

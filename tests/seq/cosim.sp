@@ -1,18 +1,10 @@
-santos_seq d_cosim check: 20 MHz CLK_RAW through the bridges, READY after 256 edges, CLK_OUT running
-* Exercises benches/seq_ams.spice (Icarus through d_cosim); no process kit needed.
-* Run: make seq-cosim (builds the Icarus file, replaces $ROOT like signoff, runs
-* ngspice in build/seq). Prints figures as "name = value" and "seq_cosim: PASS" or
-* "seq_cosim: FAIL"; every measure is checked (a failed measure keeps its old value,
-* so each one is preset to -1 and a negative result fails).
-*
-* Stimulus (the pins of the sequencer, each through a source resistance with real edges):
-*   CLK_RAW  20 MHz from 100 ns, 0.2 ns edges, high 25 ns
-*   EN       rises at 50 ns, falls at 15201 ns: 1 ns after a clk_raw rise, the worst
-*            phase for the stop latency (en_s1 waits a whole period)
-*   WAKE     rises at 1012.3 ns (inside a high phase, away from edges), falls at 15500 ns
-*   FAST     high, low 5..6 us (before ready: boost follows), low 14.5..14.8 us (after ready)
-* Expected: READY on the 258th clk_raw rise after WAKE (2 synchroniser edges + 256),
-* CLK_OUT whole 25 ns pulses from the low phase after READY, HOLD low ~74 ns after EN.
+*------------------------------------------------------------------------------
+* cosim.sp  d_cosim check of the sequencer through its bridges
+*------------------------------------------------------------------------------
+* Each measure is preset to -1 and a negative result fails: a failed measure keeps
+* its old value. EN falls 1 ns after a CLK_RAW rise, the worst phase for the stop
+* latency. Expected: READY on the 258th CLK_RAW rise after WAKE, HOLD low about
+* 74 ns after EN.
 
 .param vdd=1.8
 .include $ROOT/benches/seq_ams.spice

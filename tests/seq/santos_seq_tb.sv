@@ -1,35 +1,12 @@
-// santos_seq_tb: self-checking Icarus bench of santos_seq around a behavioural
-// model of the analog macro (santos_bias, santos_buf and the crystal).
-//
-// Analog model (times shortened where only their order matters):
-//   ena     = en | (hold & en_dly)  santos_bias enable; en_dly is EN delayed by
-//                                   T_EN_DELAY = 200 ns (the minimum, the worst case)
-//   wake    rises t_wake after ena rose (bias settled; random 0.3..3 us), falls at once
-//   xtal    swing above qualification t_start after ena rose (random 0.1..2 us),
-//           and keeps ringing T_RING = 5 us after ena fell (a real crystal rings for ms)
-//   clk_raw = osc & ena & xtal      santos_buf: held low while ENA is low; osc is a
-//                                   free-running 20 MHz square wave, high phase 20/25/30 ns
-// Checks (each counted as a pass or a failure):
-//   - outputs known 1 ps after the first reset and after every wake fall, and never
-//     unknown afterwards (unknown_outputs)
-//   - ready rises on the 258th rising clk_raw edge after wake rose (2 synchroniser
-//     edges + 256 counted) and not before; ready low while wake is low
-//   - boost == fast & ~ready 1 ps after every change of fast or ready (fast moves
-//     boost at once before ready; no effect after)
-//   - hold changes only on a falling clk_raw edge (no asynchronous path from en to
-//     the gate latch), except when the stopped-crystal trial's reset clears it
-//   - every clk_out pulse is a whole clk_raw high phase (rises with a clk_raw rise,
-//     falls with a clk_raw fall, width equal to the high phase), only with ready and
-//     wake high; the gate opens within 2 periods of ready
-//   - en falls at N_TRIALS seeded random phases: hold falls within T + t_high
-//     (zero-delay simulation) of en falling, always before the 200 ns EN delay;
-//     the analog is never cut while hold is high; some trials re-enable while the
-//     crystal still rings (no clk_out before wake + 258 edges), some drop en for a
-//     short glitch (1..120 ns)
-//   - one last trial stops the crystal with the gate open (known limitation: no clock
-//     monitor): the EN delay cuts the analog and every output returns to a known low.
-// Prints "failures = N" and "unknown_outputs = N" and ends with SEQ_TB PASS or FAIL
-// (signoff judges the two figures; make seq-bench fails when they are not printed).
+//------------------------------------------------------------------------------
+// santos_seq_tb.sv  self-checking bench of santos_seq around an analog model
+//------------------------------------------------------------------------------
+// Behavioural analog macro (times shortened where only their order matters)
+//   ena      en | (hold & en delayed by T_EN_DELAY, the 200 ns minimum)
+//   wake     rises 0.3..3 us after ena (seeded), falls with it
+//   clk_raw  20 MHz, high phase 20/25/30 ns, once the crystal is above the
+//            qualification swing; rings T_RING after ena falls
+// signoff judges the printed figures failures and unknown_outputs.
 `timescale 1ns/1ps
 
 module santos_seq_tb;
