@@ -83,7 +83,7 @@ def table_rows(device, length, temp, columns):
 
 def main():
     if len(sys.argv) != 2:
-        sys.exit(__doc__)
+        sys.exit("usage: gmid.py OUT.csv")
     lib = kit.models_lib()
     rows = []
     with tempfile.TemporaryDirectory() as folder:
