@@ -40,9 +40,10 @@ $(BENCHES): kit seq layout
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds) $(LAYOUT_CELLS:%=doc/layout_%.png)
 
 build/layout/%.gds: layout/%.tcl layout/common.tcl | kit
-	@mkdir -p build/layout
+	@mkdir -p build/layout; rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
-	@test -s $@ || { cat build/layout/$*.log; echo "error: $@ was not written" >&2; exit 1; }
+	@if ! test -s $@ || grep -q "Error parsing" build/layout/$*.log; then \
+	  tail -20 build/layout/$*.log; rm -f $@; echo "error: $< did not run to its end" >&2; exit 1; fi
 
 doc/layout_%.png: build/layout/%.gds tools/layout_png.py
 	klayout -zz -r tools/layout_png.py -rd gds=$< -rd png=$@

@@ -3,7 +3,7 @@
 *------------------------------------------------------------------------------
 * Two copies at start-up bias: XN with IREF 5 uA (normal), XF with 10 uA (fast).
 * VGB comes from a replica of the bias block's generator: a 1 um slice of M1 at
-* 2 uA over 225 k of high_po, with its 1 pF. The crystal's motional arm is
+* 2 uA over 220 k of high_po, with its 1 pF. The crystal's motional arm is
 * removed; Cp 5 pF and 1 pF of pin stay. 1 A of ac into XG gives Zc = v(XG).
 .param vdd=1.8
 
@@ -15,7 +15,7 @@ REN    en_s   ena  1k
 *---- gate bias replica ----
 IGB    vdda   vgb  2u
 XM1R   vgb vgb sr sr  sky130_fd_pr__nfet_01v8  w=1  l=0.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XRS    sr  0  0       sky130_fd_pr__res_high_po  w=0.35  l=225
+XRS    sr  0  0       sky130_fd_pr__res_high_po  w=0.35  l=220
 XCGB   vgb 0          sky130_fd_pr__cap_mim_m3_1  w=22.2  l=22.2
 RGBN   vgb vgbn  1k
 RGBF   vgb vgbf  1k

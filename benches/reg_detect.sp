@@ -1,52 +1,118 @@
-* reg_detect: santos_reg's detector in its circuit (santos_bias supplies ITAIL and ITH,
-* santos_core's mirror takes IDET), with XG driven at fixed swings (review R3 and R5).
-* XG is driven from a 20 MHz sine through 1 kohm and a 100 pF DC block (the whole analog
-* top loads it, the buffer included); its DC stays on VGB through RB. For each drive level
-* the bench writes XG to the file detectK and prints one line "detect K <mean I5 uA> <IDET uA>
-* <ITH uA> <ITAIL uA>", averaged over 3..5 us after the level is set. The post script
-* takes XG's swing from its envelope over 3..5 us and prints: r = ITH/ITAIL (R5: falls with
-* temperature; ITH read where its sink is saturated, at the largest drive), threshold_vpp
-* (the XG swing at which mean I5 reaches ITH: where regulation starts), and detect_slope
-* (d ln(mean I5)/d ln(swing) there: the detector's conditioning, R3).
-* Currents are read from the schematic's devices (@m...[id]): this bench simulates the
-* schematic (signoff sim --schematic once the blocks are drawn).
-.param vdd=1.8
-.include ../ip/santos_xo.spice
+*------------------------------------------------------------------------------
+* reg_detect.sp  santos_reg detector law from its ports
+*------------------------------------------------------------------------------
+.param vdd=1.8 vxg=1.15
 
-VDDA vdda 0 {vdd}
-VEN en_s 0 {vdd}
-REN en_s en 1k
-VLO lo_s 0 0
-RHOLD lo_s hold 1k
-RBOOST lo_s boost 1k
-XDUT vdda 0 xg en hold boost clk_raw wake santos_xo
-CCLK clk_raw 0 15f
-CWAKE wake 0 5f
-* The pin and the crystal's Cp, then the drive.
-CP xg 0 5p
-CPIN xg 0 1p
-VSIG sig 0 dc 0 sin(0 0.1 20e6)
-RSIG sig sigr 1k
-CDC sigr xg 100p
+*---- supply and enable ----
+VDDA   vdda   0      {vdd}
+VENA   ena_s  0      {vdd}
+RENA   ena_s  ena    1k
 
+*---- ITAIL and ITH as santos_bias makes them at tt ----
+* Quadratic in temperature through 0.659, 1.004, 1.499 uA (ITAIL) and 0.408, 0.489,
+* 0.602 uA (ITH, in volts at THREF) at -40, 27, 125 C (santos_bias extracted, tt),
+* with 100 Mohm and 1 Gohm of output resistance.
+* ITH sinks like a weak-inversion nfet, leaving saturation below a few UT, and is drawn
+* from no kit device, so that a mismatch run varies the block alone. VTHSEL scales it:
+* 3 while the detector law is read (ITH stays near VSSA and takes all of mean I5),
+* 1 while IDET is read.
+BTAIL  vdda   tail_b I = 1e-6*(1.004 + 0.0051094*(temper-27) - 5.954e-07*(temper-27)**2)
+RTAIL  vdda   tail_b 100Meg
+VMTAIL tail_b itail  0
+CTAIL  itail  0      15f
+BTHREF thref  0      V = 0.489 + 0.0011863*(temper-27) - 3.388e-07*(temper-27)**2
+RTHREF thref  0      1Meg
+VTHSEL thsel  0      1
+BTH    th_b   0      I = v(thsel)*v(thref)*1e-6*(1 - exp(-max(v(th_b), 0)*11605/(temper+273.15)))
+RTH    th_b   0      1G
+VMTH   ith    th_b   0
+CTH    ith    0      15f
+
+*---- IREF node, loaded as in santos_core ----
+* 5 uA (normal speed) into MD's diode, with the RN/CN noise filter; IDET is the
+* current that the block draws from this node.
+IIREF  vdda   iref_s 5u
+VMIREF iref_s iref_b 0
+XMD    iref_b iref_b 0      0    sky130_fd_pr__nfet_01v8  w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XRN    iref_b gs     0      sky130_fd_pr__res_high_po  w=0.69 l=216
+XCN    gs     0      sky130_fd_pr__cap_mim_m3_1  w=22.2 l=22.2
+VMDET  iref_b iref   0
+CIREF  iref   0      20f
+
+*---- XG: 20 MHz through 1 kohm on its DC bias, with the pin and Cp ----
+VSIG   sig_ac 0      dc 0 sin(0 0.1 20e6)
+VXGDC  sig    sig_ac {vxg}
+RSIG   sig    xg     1k
+CP     xg     0      6p
+
+XDUT   vdda   0      xg     itail  ith   iref  ena  santos_reg
+
+*---- swing ladders ----
+* Each level starts from the operating point and settles for 4 us (6 tau_RC) before
+* the mean over 1 us. Law: steps of 10 %, then 3 % from 80 % of the reference, until
+* mean I5 passes it by 5 %. Subtraction: from the first level past the threshold, steps
+* of 4 % until IDET passes half of IREF.
 .option method=trap
 .control
-save xg @m.xdut.xreg.xm5.msky130_fd_pr__nfet_01v8[id] @m.xdut.xreg.xmdet.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmth.msky130_fd_pr__nfet_01v8[id] @m.xdut.xbias.xmto.msky130_fd_pr__pfet_01v8[id]
+set num_threads=1
+save xg thref i(vmtail) i(vmth) i(vmdet) i(vmiref)
+let amp = 0.2
+let below = amp
 let k = 0
-foreach amp 0.2 0.4 0.6 0.7 0.8 0.9 1.0 1.2 1.4
+let done = 0
+alter vthsel dc = 3
+while done = 0
   let k = k + 1
-  alter @vsig[sin] = [ 0 $amp 20e6 ]
-  tran 0.5n 5u 0 0.5n
-  wrdata detect$&k v(xg)
-  meas tran i5 avg @m.xdut.xreg.xm5.msky130_fd_pr__nfet_01v8[id] from=3u to=5u
-  meas tran idet avg @m.xdut.xreg.xmdet.msky130_fd_pr__nfet_01v8[id] from=3u to=5u
-  meas tran ith avg @m.xdut.xbias.xmth.msky130_fd_pr__nfet_01v8[id] from=3u to=5u
-  meas tran itail avg @m.xdut.xbias.xmto.msky130_fd_pr__pfet_01v8[id] from=3u to=5u
-  let i5u = i5 * 1e6
-  let idetu = idet * 1e6
+  alter @vsig[sin] = [ 0 $&amp 20e6 ]
+  tran 1n 5u 0 1n
+  wrdata law$&k v(xg)
+  meas tran itail avg i(vmtail) from=4u to=5u
+  meas tran ith avg i(vmth) from=4u to=5u
+  meas tran idet avg i(vmdet) from=4u to=5u
+  meas tran ithref avg v(thref) from=4u to=5u
+  let itailu = itail * 1e6
   let ithu = ith * 1e6
-  let itailu = -itail * 1e6
-  echo "detect $&k $&i5u $&idetu $&ithu $&itailu"
+  let idetu = idet * 1e6
+  echo "law $&k $&amp $&ithu $&idetu $&itailu"
+  if ith > 1.05e-6 * ithref
+    let done = 1
+  else
+    let below = amp
+  end
+  if ith < 0.8e-6 * ithref
+    let amp = amp * 1.1
+  else
+    let amp = amp * 1.03
+  end
+  if k > 24
+    echo "error: mean I5 never passed the ITH reference"
+    let done = 1
+  end
+end
+alter vthsel dc = 1
+let amp = below * 1.03
+let k = 0
+let done = 0
+while done = 0
+  let k = k + 1
+  alter @vsig[sin] = [ 0 $&amp 20e6 ]
+  tran 1n 5u 0 1n
+  wrdata sub$&k v(xg)
+  meas tran ith avg i(vmth) from=4u to=5u
+  meas tran idet avg i(vmdet) from=4u to=5u
+  meas tran iref avg i(vmiref) from=4u to=5u
+  let ithu = ith * 1e6
+  let idetu = idet * 1e6
+  let irefu = iref * 1e6
+  echo "sub $&k $&amp $&ithu $&idetu $&irefu"
+  if idet > 0.5 * iref
+    let done = 1
+  end
+  let amp = amp * 1.04
+  if k > 12
+    echo "error: IDET never passed half of IREF"
+    let done = 1
+  end
 end
 .endc
 .end

@@ -14,7 +14,7 @@ REN    en_s   ena  1k
 *---- gate bias replica, as in core_negres.sp ----
 IGB    vdda   vgb  2u
 XM1R   vgb vgb sr sr  sky130_fd_pr__nfet_01v8  w=1  l=0.5  nf=1  ad=0.29  as=0.29  pd=2.58  ps=2.58
-XRS    sr  0  0       sky130_fd_pr__res_high_po  w=0.35  l=225
+XRS    sr  0  0       sky130_fd_pr__res_high_po  w=0.35  l=220
 XCGB   vgb 0          sky130_fd_pr__cap_mim_m3_1  w=22.2  l=22.2
 RGB    vgb vgbc  1k
 

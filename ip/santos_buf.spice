@@ -1,177 +1,168 @@
-* santos_buf: clock buffer and qualifier of the santos 20 MHz crystal oscillator
-* (architecture section 1, review R6, duty case 2).
-*
-* XG --Cc--> A: CMOS inverter (N1/P1) self-biased at its trip point by a 2 Mohm poly
-* resistor, with Cf across it: a linear amplifier of gain about Cc/Cf (MIM ratio) at B.
-* Schmitt stage: a comparator between DP = (1-k) B + k OUTB and DM = (1-k) R + k VD/2,
-* where R is a self-biased replica of the inverter (its trip point) and k = Ra/(Ra+Rb)
-* = 0.12 is a poly ratio. DM sits midway between DP's two levels, so the thresholds at B
-* are R +/- k VD / (2 (1-k)), symmetric about the inverter's trip point at every corner
-* by construction (not by sizing), and the window scales with VDD alone. The hysteresis
-* is positive DC feedback through Rb, never a resistor around an inverting stage, so
-* the stage cannot relax on its own (review R6).
-* Window at B +/- 0.123 V at 1.8 V; the stage's gain at 20 MHz is about 1.6, so CLK_RAW
-* starts at about 0.15 Vpp on XG (buf_qual: 0.146 to 0.187 Vpp over the five corners).
-* ENA low cuts VA and VD through long-channel headers (L = 0.5 um) and holds CLK_RAW low;
-* after ENA rises, CLK_RAW stays gated low for about 0.35 us (HOLD, an RC) while the
-* inverter self-biases, so no wake transient reaches the sequencer.
-*
-* Ports: VDDA VSSA XG ENA CLK_RAW
-* Devices: W, L in um (the kit's scale=1u); ad/as = W x 0.29, pd/ps = 2 (W + 0.29).
+*------------------------------------------------------------------------------
+* santos_buf.spice  clock buffer and qualifier with an AC-coupled comparator
+*------------------------------------------------------------------------------
 .subckt santos_buf VDDA VSSA XG ENA CLK_RAW
 
-* ---- enable, supply cut, clamps ----
-* ENB = not ENA. L = 0.5 um, so each of its two paths holds a long-channel off device.
-XMEP ENB ENA VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMEN ENB ENA VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* Headers: VA feeds the inverter, its replica and nothing that switches; VD feeds the
-* comparator and the logic. L = 0.5 um (power-down leakage 0.2 nA at ff, 1.98 V, 125 C);
-* W = 10 um: about 1 kohm on, 20 mV of drop at 17 uA (tt), common to N1/P1 and the replica.
-XHA VA ENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XHD VD ENB VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* Power-down clamps (on while ENA is low; each sits behind an off header): rails at VSSA,
-* and A at VSSA, so that at wake P1 pulls B high first and the Schmitt starts in its idle
-* state (DP > DM: OUT low, CLK_RAW low).
-XKA VA ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKD VD ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XKAA A ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XN6 CLK_RAW ENB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* HOLD: ENB through 1 Mohm (4 x 250 um of high_po, 0.35 um) into 0.52 pF (16 x 16 um MIM),
-* tau about 0.5 us (0.4 to 0.65 us over res/cap corners). CLK_RAW's NOR releases at about
-* 0.7 tau; the wake transient (B high, then settling) ends within 0.25 us at every corner.
-XRH1 ENB h1 VSSA sky130_fd_pr__res_high_po w=0.35 l=250
-XRH2 h1 h2 VSSA sky130_fd_pr__res_high_po w=0.35 l=250
-XRH3 h2 h3 VSSA sky130_fd_pr__res_high_po w=0.35 l=250
-XRH4 h3 HOLD VSSA sky130_fd_pr__res_high_po w=0.35 l=250
-XCH HOLD VSSA sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-* Rail decoupling, 0.2 pF MIM each (10 x 10 um): keeps the comparator's and CLK_RAW
-* driver's current steps off VA (the replica and the inverter must see the same rail) and VD.
-XCVA VA VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-XCVD VD VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+*---- enable, supply cut, clamps ----
+* ENB = not ENA; each path holds an L = 0.5 um off device
+XMEP  ENB      ENA    VDDA  VDDA  sky130_fd_pr__pfet_01v8      w=1     l=0.5   ad=0.29    as=0.29    pd=2.58   ps=2.58
+XMEN  ENB      ENA    VSSA  VSSA  sky130_fd_pr__nfet_01v8      w=0.5   l=0.5   ad=0.145   as=0.145   pd=1.58   ps=1.58
+* Headers: VA feeds only the inverter, VD the comparator and the logic.
+* L = 0.5 um for power-down leakage; W = 10 um, about 1 kohm on.
+XHA   VA       ENB    VDDA  VDDA  sky130_fd_pr__pfet_01v8      w=10    l=0.5   ad=2.9     as=2.9     pd=20.58  ps=20.58
+XHD   VD       ENB    VDDA  VDDA  sky130_fd_pr__pfet_01v8      w=10    l=0.5   ad=2.9     as=2.9     pd=20.58  ps=20.58
+* Power-down clamps, each behind an off header
+XKA   VA       ENB    VSSA  VSSA  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5   ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+XKD   VD       ENB    VSSA  VSSA  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5   ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+XKAA  A        ENB    VSSA  VSSA  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5   ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+XN6   CLK_RAW  ENB    VSSA  VSSA  sky130_fd_pr__nfet_01v8      w=0.42  l=0.5   ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+* HOLD: ENB through 0.94 Mohm (8 strips) into 0.52 pF, tau about 0.5 us
+XRH1   ENB   h1    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XRH2   h1    h2    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XRH3   h2    h3    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XRH4   h3    h4    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XRH5   h4    h5    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XRH6   h5    h6    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XRH7   h6    h7    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XRH8   h7    HOLD  VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XCH   HOLD  VSSA  sky130_fd_pr__cap_mim_m3_1  w=16   l=16
+* Rail decoupling, 0.2 pF each
+XCVA  VA    VSSA  sky130_fd_pr__cap_mim_m3_1  w=10   l=10
+XCVD  VD    VSSA  sky130_fd_pr__cap_mim_m3_1  w=10   l=10
 
-* ---- linear stage ----
-* Cc: 4.3 x 4.3 um MIM, 39.6 fF; top plate (c0) on XG, bottom plate on A, so the plate's
-* parasitic lands on the buffer side. XG sees Cc through A's virtual ground plus 10 fF of
-* wire: 40 to 50 fF over corners (ac at 20 MHz), within the 60 fF budget.
-XCC XG A sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
-* Inverter: 2 units of N 1/1 and P(lvt) 1.25/1. The lvt PMOS keeps the trip point inside
-* the supply at ss, 1.62 V, -40 C (pfet_01v8 |Vth| about 1 V leaves Vtn + |Vtp| > VDD).
-* Bias 16.5 uA at tt (3.9 uA ss_cold, 34 uA ff_hot); gm about 190 uS, gm/gds about 70 at tt
-* (L = 1 um); loop gain at 20 MHz with feedback factor Cf/(Cc + Cf + C_A) about 0.2 keeps the
-* closed-loop gain within -20 % of Cc/Cf at every corner.
-* Two separate unit instances each (not m=2), so a mismatch run draws each unit.
-XN1A B A VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN1B B A VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP1A B A VA VA sky130_fd_pr__pfet_01v8_lvt w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XP1B B A VA VA sky130_fd_pr__pfet_01v8_lvt w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-* Cf: 3 x 3 um MIM, 19.8 fF; bottom plate on B (driven). Gain Cc/Cf = 2, 1.5 to 1.7 closed
-* loop; a ratio of MIMs, so it holds over cap corners (review: gain from R and C, not gm).
-XCF A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-* Rfb: 2.0 Mohm of high_po (0.35 um) in 16 strips of 124.4 um, netlisted per strip so that
-* its 70 fF of distributed capacitance to substrate is modelled as in layout. At 20 MHz the
-* line passes < 10 % of wCf: Rfb only self-biases (A = B in DC); the gain is Cc/Cf.
-* A settles through it in about R C_A/(1 + A0), some 20 ns (buf_qual: settle_us 0.1-0.2 us).
-XR1 B r1 VSSA sky130_fd_pr__res_high_po w=0.35 l=124.4
-XR2 r1 r2 VSSA sky130_fd_pr__res_high_po w=0.35 l=124.4
-XR3 r2 r3 VSSA sky130_fd_pr__res_high_po w=0.35 l=124.4
-XR4 r3 r4 VSSA sky130_fd_pr__res_high_po w=0.35 l=124.4
-XR5 r4 r5 VSSA sky130_fd_pr__res_high_po w=0.35 l=124.4
-XR6 r5 r6 VSSA sky130_fd_pr__res_high_po w=0.35 l=124.4
-XR7 r6 r7 VSSA sky130_fd_pr__res_high_po w=0.35 l=124.4
-XR8 r7 r8 VSSA sky130_fd_pr__res_high_po w=0.35 l=124.4
-XR9 r8 r9 VSSA sky130_fd_pr__res_high_po w=0.35 l=124.4
-XR10 r9 r10 VSSA sky130_fd_pr__res_high_po w=0.35 l=124.4
-XR11 r10 r11 VSSA sky130_fd_pr__res_high_po w=0.35 l=124.4
-XR12 r11 r12 VSSA sky130_fd_pr__res_high_po w=0.35 l=124.4
-XR13 r12 r13 VSSA sky130_fd_pr__res_high_po w=0.35 l=124.4
-XR14 r13 r14 VSSA sky130_fd_pr__res_high_po w=0.35 l=124.4
-XR15 r14 r15 VSSA sky130_fd_pr__res_high_po w=0.35 l=124.4
-XR16 r15 A VSSA sky130_fd_pr__res_high_po w=0.35 l=124.4
+*---- linear stage ----
+* Cc top plate on XG; about 35 fF on XG at 20 MHz (buf_qual)
+XCC   XG    A     sky130_fd_pr__cap_mim_m3_1  w=4.3  l=4.3
+* Inverter, two units: 16.5 uA at tt, gm about 190 uS. The lvt PMOS keeps
+* the trip point inside a 1.62 V supply at ss, -40 C.
+XN1A  B        A      VSSA  VSSA  sky130_fd_pr__nfet_01v8      w=1     l=1     ad=0.29    as=0.29    pd=2.58   ps=2.58
+XN1B  B        A      VSSA  VSSA  sky130_fd_pr__nfet_01v8      w=1     l=1     ad=0.29    as=0.29    pd=2.58   ps=2.58
+XP1A  B        A      VA    VA    sky130_fd_pr__pfet_01v8_lvt  w=1.25  l=1     ad=0.3625  as=0.3625  pd=3.08   ps=3.08
+XP1B  B        A      VA    VA    sky130_fd_pr__pfet_01v8_lvt  w=1.25  l=1     ad=0.3625  as=0.3625  pd=3.08   ps=3.08
+* Gain Cc/Cf = 2, a MIM ratio; 1.3 to 1.5 after the loop gain at 20 MHz
+XCF   A     B     sky130_fd_pr__cap_mim_m3_1  w=3    l=3
+* Rfb: 1.9 Mohm in 16 strips, self-bias only (A = B in DC)
+XR1    B     r1    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XR2    r1    r2    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XR3    r2    r3    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XR4    r3    r4    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XR5    r4    r5    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XR6    r5    r6    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XR7    r6    r7    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XR8    r7    r8    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XR9    r8    r9    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XR10   r9    r10   VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XR11   r10   r11   VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XR12   r11   r12   VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XR13   r12   r13   VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XR14   r13   r14   VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XR15   r14   r15   VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XR16   r15   A     VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
 
-* ---- Schmitt stage ----
-* Replica: one unit of the inverter, input tied to output, on the same rail VA: R is the
-* trip point (within 1 mV of A over corners). Identical units, not scaled widths: the kit's
-* narrow-width Vth shift moved a half-width replica by 10 to 17 mV.
-XNR R R VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPR R R VA VA sky130_fd_pr__pfet_01v8_lvt w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-* Dividers, all of one high_po strip width: Ra 50 kohm (49.18 um), Rb 367 kohm (367.1 um),
-* k = Ra/(Ra + Rb) = 0.12. DP = (1-k) B + k OUTB; DM = (1-k) R + k (OUT + OUTB)/2.
-* Ra small enough that DP follows B at 20 MHz (Ra || Rb x C_DP about 0.5 ns).
-XRA1 B DP VSSA sky130_fd_pr__res_high_po w=0.35 l=49.18
-XRB1 OUTB DP VSSA sky130_fd_pr__res_high_po w=0.35 l=367.1
-* Cb: 2 x 2 um MIM, 9 fF across Rb: the hysteresis step lands on DP at once. Without it the
-* comparator chattered (1 ns pulses) near the gate-opening swing (slow ramp, ss_hot).
-XCB OUTB DP sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-* Cx: 1.6 x 1.6 um MIM, 6 fF from OUT into B: returns the part of Cb's step that DP passes on
-* to B through Ra (about 0.88 (Cb - k C_DP)). Without it each toggle kicked B, and up to
-* 5 % above the gate-opening swing CLK_RAW toggled only every 1.5 cycles (ss_cold, steady
-* sine); with it that band is about 3 % wide (0.187 to 0.193 Vpp at ss_cold).
-XCX OUT B sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6
-XRA2 R DM VSSA sky130_fd_pr__res_high_po w=0.35 l=49.18
-XRB2 OUT m1 VSSA sky130_fd_pr__res_high_po w=0.35 l=367.1
-XRB3 m1 DM VSSA sky130_fd_pr__res_high_po w=0.35 l=367.1
-XRB4 OUTB m2 VSSA sky130_fd_pr__res_high_po w=0.35 l=367.1
-XRB5 m2 DM VSSA sky130_fd_pr__res_high_po w=0.35 l=367.1
-* DM is a reference: 0.1 pF (7 x 7 um MIM) holds it against kickback from the comparator.
-XCDM DM VSSA sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* Canceller: Ra + Rb from OUT into B. The divider draws (OUTB - B)/(Ra + Rb) from B; this
-* adds (OUT - B)/(Ra + Rb), so B's load is (VD - 2B)/(Ra + Rb) whatever the state. Without
-* it B's DC stepped 10 to 35 mV with each toggle (through the inverter's output
-* impedance), which held the second threshold out of reach after the first edge.
-XRC1 OUT rc1 VSSA sky130_fd_pr__res_high_po w=0.35 l=367.1
-XRC2 rc1 B VSSA sky130_fd_pr__res_high_po w=0.35 l=49.18
-* Comparator: two self-biased complementary differential stages (Bazes) on VD. Each is
-* symmetric, so it has no systematic offset; two in a row divide the mismatch between the
-* first stage's balance level and the next stage's input by both gains. Units N 0.5/0.5,
-* P(lvt) 0.63/0.5, tails N 1/0.5 and P(lvt) 1.25/0.5: about 4 uA each at tt; L = 0.5 um
-* for speed (at L = 1 um the ss_cold delay alone lifted the gate-opening swing by 30 %).
-* Stage 1: CO1 rises when DP > DM.
-XQ1 VB1 DP SN1 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XQ2 CO1 DM SN1 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XQ3 VB1 DP SP1 VD sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.5 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
-XQ4 CO1 DM SP1 VD sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.5 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
-XQ5 SP1 VB1 VD VD sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XQ6 SN1 VB1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Stage 2: CO rises when VB1 > CO1, that is when DP < DM.
-XQ7 VB2 VB1 SN2 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XQ8 CO CO1 SN2 VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XQ9 VB2 VB1 SP2 VD sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.5 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
-XQ10 CO CO1 SP2 VD sky130_fd_pr__pfet_01v8_lvt w=0.63 l=0.5 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
-XQ11 SP2 VB2 VD VD sky130_fd_pr__pfet_01v8_lvt w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
-XQ12 SN2 VB2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+*---- comparator inputs ----
+* DP takes B through Cin and its DC from M, so the thresholds sit about
+* B's own mean; no replica trip point enters. alpha = Cin/C(DP) = 0.9.
+XCI   DP    B     sky130_fd_pr__cap_mim_m3_1  w=12   l=12
+* tau(DP) = Ra C(DP), about 40 ns: 11 degrees of lead at 20 MHz
+XRA1   DP    M     VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+* DM = M + k (OUT - M), k = Ra2/(Ra2 + Rb) = 0.1: +-90 mV about M at 1.8 V,
+* +-0.11 V at B. Hysteresis on DM only: a step into DP would go straight into B.
+XRD1   DM    M     VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XRB1   OUT   b1    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XRB2   b1    b2    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XRB3   b2    b3    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XRB4   b3    b4    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XRB5   b4    b5    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XRB6   b5    b6    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XRB7   b6    b7    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XRB8   b7    b8    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XRB9   b8    DM    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+* Cb lands the step on DM at once, slightly over the divider: the stage-1
+* kick that follows a toggle then cannot cut the next half cycle short.
+XCB   DM    OUT   sky130_fd_pr__cap_mim_m3_1  w=3.6  l=3.6
+XCDM  DM    VSSA  sky130_fd_pr__cap_mim_m3_1  w=8    l=8
+* Canceller: Ra2 + Rb from OUTB into M, so M carries no state-dependent current
+XRC1   OUTB  c1    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XRC2   c1    c2    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XRC3   c2    c3    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XRC4   c3    c4    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XRC5   c4    c5    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XRC6   c5    c6    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XRC7   c6    c7    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XRC8   c7    c8    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XRC9   c8    c9    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XRC10  c9    M     VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+* M = VD/2, 2.6 uA; exactly mid-supply so that the window is symmetric
+XRM1   VD    m1    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XRM2   m1    m2    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XRM3   m2    M     VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XRM4   M     m3    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XRM5   m3    m4    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XRM6   m4    VSSA  VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XCM   M     VSSA  sky130_fd_pr__cap_mim_m3_1  w=10   l=10
+* DP reset: a transmission gate to M while HOLD is high, opened before
+* OUT's hold releases, so B's wake transient leaves no charge on Cin.
+XNHB  HOLDB    HOLD   VSSA  VSSA  sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+XPHB  HOLDB    HOLD   VD    VD    sky130_fd_pr__pfet_01v8      w=0.42  l=1     ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+XNHS  HOLDS    HOLDB  VSSA  VSSA  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+XPHS  HOLDS    HOLDB  VD    VD    sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+XSWP  DP       HOLDB  M     VD    sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.35  ad=0.29    as=0.29    pd=2.58   ps=2.58
+XSWN  DP       HOLDS  M     VSSA  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
 
-* ---- logic (VD) ----
-* CO -> E -> OUT -> OUTB. OUT is high when DP < DM (B below its lower threshold).
-* CO -> E is a six-transistor Schmitt inverter (feedback devices N2F, P2F), not a plain
-* inverter: when XG's peak barely crosses a threshold, the comparator's output CO swings
-* only part way (to 0.75 V from 1.6 V at ss_cold) and back; a plain inverter passed that
-* on, and CLK_RAW dipped to 0.84 V inside a high pulse (signoff run of 4c05c64, slow ramp,
-* ss_cold). Here E moves only once CO passes the local thresholds, then regenerates in
-* well under a nanosecond, and OUTB's step through Cb locks the comparator.
-* Thresholds at CO from a transient sweep of this stage: 0.58 / 1.16 V at ss, -40 C,
-* 1.62 V; 0.72 / 1.23 V at tt; 0.79 / 1.27 V at ff, 125 C, 1.98 V. Minimum widths; L at
-* each device's shortest model (0.15 um N, 0.35 um lvt P) to keep CO's load small.
-XN2A xn2 CO VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XN2B E CO xn2 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XN2F xn2 E VD VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP2A xp2 CO VD VD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP2B E CO xp2 VD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP2F xp2 E VSSA VD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XN3 OUT E VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP3 OUT E VD VD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XN7 OUTB OUT VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP7 OUTB OUT VD VD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* CLK_RAW = NOR(OUTB, HOLD) = OUT while HOLD is low. Sized for 15 fF (sequencer input and
-* wire): P stack 4/0.15 each, N 0.84/0.15, edges about 0.1 ns.
-XN5 CLK_RAW OUTB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XN8 CLK_RAW HOLD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XP8 ck1 HOLD VD VD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XP5 CLK_RAW OUTB ck1 VD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+*---- comparator stage 1 ----
+* NMOS pair, two units a side of 3/1 um: 1.9 mV sigma across the pair;
+* the load mismatch enters at gm(P)/gm(N), about 0.2 (R22).
+XQ1A  S1P      DP     SN1   VSSA  sky130_fd_pr__nfet_01v8      w=3     l=1     ad=0.87    as=0.87    pd=6.58   ps=6.58
+XQ1B  S1P      DP     SN1   VSSA  sky130_fd_pr__nfet_01v8      w=3     l=1     ad=0.87    as=0.87    pd=6.58   ps=6.58
+XQ2A  S1M      DM     SN1   VSSA  sky130_fd_pr__nfet_01v8      w=3     l=1     ad=0.87    as=0.87    pd=6.58   ps=6.58
+XQ2B  S1M      DM     SN1   VSSA  sky130_fd_pr__nfet_01v8      w=3     l=1     ad=0.87    as=0.87    pd=6.58   ps=6.58
+* Loads, long lvt units gated by the output common mode T1
+XQ3A  S1P      T1     VD    VD    sky130_fd_pr__pfet_01v8_lvt  w=1     l=4     ad=0.29    as=0.29    pd=2.58   ps=2.58
+XQ3B  S1P      T1     VD    VD    sky130_fd_pr__pfet_01v8_lvt  w=1     l=4     ad=0.29    as=0.29    pd=2.58   ps=2.58
+XQ4A  S1M      T1     VD    VD    sky130_fd_pr__pfet_01v8_lvt  w=1     l=4     ad=0.29    as=0.29    pd=2.58   ps=2.58
+XQ4B  S1M      T1     VD    VD    sky130_fd_pr__pfet_01v8_lvt  w=1     l=4     ad=0.29    as=0.29    pd=2.58   ps=2.58
+XQ6   SN1      T1     VSSA  VSSA  sky130_fd_pr__nfet_01v8      w=2     l=1     ad=0.58    as=0.58    pd=4.58   ps=4.58
+* T1 averages the outputs: a symmetric stage, equal rise and fall delays
+XRT1   S1P   T1    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+XRT2   S1M   T1    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
+* Swing clamps: a full output swing kicked DP through Cgd and shortened
+* the first CLK_RAW pulse (design notes).
+XDC1  S1P      S1P    S1M   VSSA  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+XDC2  S1M      S1M    S1P   VSSA  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
 
-* Estimated wire loads (schematic only; dropped once the block is drawn):
-* B: 5 fF (Cf, Rfb, Ra, canceller);
-* OUT, OUTB: 3 fF each (dividers across the block).
-CWB B VSSA 5f
-CWO OUT VSSA 3f
-CWOB OUTB VSSA 3f
+*---- comparator stage 2 ----
+* Self-biased complementary stage; CO rises when DP < DM
+XQ7   VB2      S1P    SN2   VSSA  sky130_fd_pr__nfet_01v8      w=1     l=1     ad=0.29    as=0.29    pd=2.58   ps=2.58
+XQ8   CO       S1M    SN2   VSSA  sky130_fd_pr__nfet_01v8      w=1     l=1     ad=0.29    as=0.29    pd=2.58   ps=2.58
+XQ9   VB2      S1P    SP2   VD    sky130_fd_pr__pfet_01v8_lvt  w=1.25  l=1     ad=0.3625  as=0.3625  pd=3.08   ps=3.08
+XQ10  CO       S1M    SP2   VD    sky130_fd_pr__pfet_01v8_lvt  w=1.25  l=1     ad=0.3625  as=0.3625  pd=3.08   ps=3.08
+XQ11  SP2      VB2    VD    VD    sky130_fd_pr__pfet_01v8_lvt  w=2.5   l=0.5   ad=0.725   as=0.725   pd=5.58   ps=5.58
+XQ12  SN2      VB2    VSSA  VSSA  sky130_fd_pr__nfet_01v8      w=2     l=0.5   ad=0.58    as=0.58    pd=4.58   ps=4.58
+
+*---- logic ----
+* CO -> E: a Schmitt inverter, so a partial CO swing moves nothing. Feedback
+* devices of 1 um: with 0.42 um a rebound of CO at ss, 125 C flipped E back.
+XN2A  xn2      CO     VSSA  VSSA  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+XN2B  E        CO     xn2   VSSA  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+XN2F  xn2      E      VD    VSSA  sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+XP2A  xp2      CO     VD    VD    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+XP2B  E        CO     xp2   VD    sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+XP2F  xp2      E      VSSA  VD    sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.35  ad=0.29    as=0.29    pd=2.58   ps=2.58
+* OUT = NOR(E, HOLD): idle (low) through the wake
+XN3   OUT      E      VSSA  VSSA  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+XN3H  OUT      HOLD   VSSA  VSSA  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+XP3H  o3       HOLD   VD    VD    sky130_fd_pr__pfet_01v8      w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
+XP3   OUT      E      o3    VD    sky130_fd_pr__pfet_01v8      w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58
+XN7   OUTB     OUT    VSSA  VSSA  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+XP7   OUTB     OUT    VD    VD    sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58
+* CLK_RAW = NOR(OUTB, HOLD), sized for 15 fF
+XN5   CLK_RAW  OUTB   VSSA  VSSA  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.2436  as=0.2436  pd=2.26   ps=2.26
+XN8   CLK_RAW  HOLD   VSSA  VSSA  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42   ps=1.42
+XP8   ck1      HOLD   VD    VD    sky130_fd_pr__pfet_01v8      w=4     l=0.15  ad=1.16    as=1.16    pd=8.58   ps=8.58
+XP5   CLK_RAW  OUTB   ck1   VD    sky130_fd_pr__pfet_01v8      w=4     l=0.15  ad=1.16    as=1.16    pd=8.58   ps=8.58
+
+*---- estimated wires (schematic only) ----
+CWB   B     VSSA  5f
+CWO   OUT   VSSA  3f
+CWOB  OUTB  VSSA  3f
 .ends santos_buf

@@ -67,6 +67,9 @@ def run(folder):
     m.figure("period_ns", period * 1e9)
     t_env, vpp = m.envelope(t, d["xg"], F0)
     m.figure("xg_vpp_start", vpp[0])
+    # R14: the preset leaves XG on its operating point (its value at t = 0)
+    mean_first_us = float(np.interp(0.5e-6, t, m.running_mean(t, d["xg"], 1e-6)))
+    m.figure("xg_mean_shift_mv", 1e3 * (mean_first_us - d["xg"][0]))
     m.figure("xg_vpp_end", vpp[t_env < t_en[0]][-1])
 
 
@@ -106,26 +109,50 @@ def dead(folder):
         m.figure(f"{name}_edges", sum(len(e) for e in m.edges(t, d[name], vdd / 2)))
 
 
-def reg_detect(folder):
-    rows = [line.split()[1:] for line in (folder / "run.log").read_text().splitlines() if line.startswith("detect ")]
-    m.ensure(len(rows) >= 4, f"run.log holds {len(rows)} detect lines, need 4")
-    step, i5, idet, ith, itail = np.array(rows, float).T
+def reg_levels(folder, tag, columns):
+    """The rows `TAG k amp COLUMNS...` of a reg bench's run.log, each with XG's swing over
+    the last microsecond of its level (wrdata file TAGk)."""
+    rows = [line.split()[1:] for line in (folder / "run.log").read_text().splitlines() if line.startswith(tag + " ")]
+    m.ensure(len(rows) >= 2, f"run.log holds {len(rows)} {tag} lines, need 2")
+    m.ensure(all(len(row) == 2 + len(columns) for row in rows), f"run.log: a {tag} line does not hold {2 + len(columns)} numbers")
+    data = dict(zip(["k", "amp", *columns], np.array(rows, float).T))
     vpp = []
-    for k in step.astype(int):
-        d = m.read_wrdata(folder / f"detect{k}", ["xg"])
+    for k in data["k"].astype(int):
+        d = m.read_wrdata(folder / f"{tag}{k}", ["xg"])
         t_env, env = m.envelope(d["time"], d["xg"], F0)
-        vpp.append(float(np.mean(env[t_env >= 3e-6])))
-    vpp = np.array(vpp)
-    level, tail = float(ith[-1]), float(np.mean(np.abs(itail)))
-    m.figure("r", level / tail)
-    above = np.flatnonzero(i5 >= level)
-    m.ensure(len(above) > 0 and above[0] > 0, f"mean I5 never crosses ITH = {level:g} uA in the sweep")
-    k = above[0]
-    w = (np.log(level) - np.log(i5[k - 1])) / (np.log(i5[k]) - np.log(i5[k - 1]))
-    m.figure("threshold_vpp", float(np.exp(np.log(vpp[k - 1]) + w * (np.log(vpp[k]) - np.log(vpp[k - 1])))))
-    m.figure("detect_slope", float((np.log(i5[k]) - np.log(i5[k - 1])) / (np.log(vpp[k]) - np.log(vpp[k - 1]))))
+        m.ensure(np.any(t_env >= 4e-6), f"{tag}{k}: no whole cycle after 4 us")
+        vpp.append(float(np.mean(env[t_env >= 4e-6])))
+    data["vpp"] = np.array(vpp)
+    return data
+
+
+def log_cross(x, y, level):
+    """x where y first reaches level, y linear in log(x) between the two levels around it."""
+    up = np.flatnonzero(y >= level)
+    m.ensure(len(up) > 0 and up[0] > 0, f"the ladder never crosses {level:g} from below")
+    k = up[0]
+    w = (level - y[k - 1]) / (y[k] - y[k - 1])
+    return float(np.exp(np.log(x[k - 1]) + w * (np.log(x[k]) - np.log(x[k - 1])))), k
+
+
+def reg_detect(folder):
+    law = reg_levels(folder, "law", ["i5", "idet", "itail"])
+    sub = reg_levels(folder, "sub", ["ith", "idet", "iref"])
+    i5, vpp = law["i5"], law["vpp"]
+    m.ensure(np.all(np.diff(i5) > 0) and np.all(np.diff(vpp) > 0), "law ladder: mean I5 or the swing does not rise level by level")
+    m.ensure(np.max(np.abs(law["idet"])) < 0.02, "law ladder: IDET flowed, so ITH's port did not take all of mean I5")
+    # ITH as the block meets it: the sink's current where it is saturated (IDET past half of IREF)
+    ith = float(sub["ith"][-1])
+    threshold, k = log_cross(vpp, np.log(i5), np.log(ith))
+    m.figure("threshold_vpp", threshold)
+    m.figure("detect_slope", float(np.log(i5[k] / i5[k - 1]) / np.log(vpp[k] / vpp[k - 1])))
+    m.figure("idet_half_vpp", log_cross(sub["vpp"], sub["idet"], float(sub["iref"][-1]) / 2)[0])
+    m.figure("ith_ua", ith)
+    m.figure("itail_ua", float(np.mean(law["itail"])))
     for v, i in zip(vpp, i5):
         print(f"detector: XG {v:.4f} Vpp, mean I5 {i:.4f} uA")
+    for v, i in zip(sub["vpp"], sub["idet"]):
+        print(f"subtraction: XG {v:.4f} Vpp, IDET {i:.4f} uA")
 
 
 def reenable(folder):
@@ -225,8 +252,61 @@ def buf_duty(folder):
     m.figure("slow_last_long_vpp", swing_before(t, d["xg"], up[long[-1]]) if len(long) else 0.0)
 
 
+def buf_mismatch(folder):
+    """benches/buf_mismatch.sp: the qualification swing and the duty at 1.1 times it, one sample."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    ramp = m.read_wrdata(folder / "mramp.txt", ["clk_raw", "xg"])
+    t = ramp["time"]
+    up, _ = m.edges(t, ramp["clk_raw"], vdd / 2)
+    m.ensure(len(up) >= 2, "CLK_RAW did not toggle in the ramp run")
+    m.figure("qual_vpp", swing_before(t, ramp["xg"], up[0]))
+    m.figure("runts", m.gated_cycles(t, ramp["clk_raw"], vdd, BUF_PERIOD)[1])
+
+    d = m.read_wrdata(folder / "mq11.txt", ["clk_raw", "xg"])
+    t, clk = d["time"], d["clk_raw"]
+    worst, mean, cycles = m.duty(t, clk, vdd, t_from=3.5e-6)
+    m.ensure(len(cycles) >= 40, f"mq11.txt: {len(cycles)} whole cycles from 3.5 us, need 40")
+    m.figure("q11_vpp", float(np.ptp(d["xg"][t >= t[-1] - 1e-6])))
+    m.figure("runts_q11", m.gated_cycles(t, clk, vdd, BUF_PERIOD)[1])
+    m.figure("duty_qual_pct", worst)
+    m.figure("duty_qual_mean_pct", mean)
+
+
+def bias_start(folder):
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    d = m.read_wrdata(folder / "bias_start.txt", ["en", "iref", "wake"])
+    t = d["time"]
+    t_en = m.edges(t, d["en"], vdd / 2)[0]
+    m.ensure(len(t_en) == 1, "EN did not rise once")
+    final = float(np.mean(d["iref"][t >= t[-1] - 1e-6]))
+    m.ensure(final > 1e-6, f"IREF ends at {final:g} A, so the bias never started")
+    m.figure("iref_ua", 1e6 * final)
+    m.figure("start_us", 1e6 * settle_time(t, d["iref"], t_en[0], 0.02 * final))
+    t_wake = m.edges(t, d["wake"], vdd / 2)[0]
+    m.ensure(len(t_wake) >= 1, "WAKE never rose")
+    m.figure("wake_us", 1e6 * (t_wake[0] - t_en[0]))
+
+
+def rneg_sweep(folder):
+    """R2: Rneg against M1's gm from the `sweep IREF_uA gm_mS rneg_ohm` lines of run.log."""
+    rows = [line.split()[1:] for line in (folder / "run.log").read_text().splitlines()
+            if line.startswith("sweep ")]
+    m.ensure(len(rows) >= 5, f"{len(rows)} sweep points in run.log")
+    gm, rneg = np.array(rows, float)[:, 1:].T
+    m.ensure(np.all(np.diff(gm) > 0), "gm does not rise with IREF")
+    peak = int(np.argmax(rneg))
+    m.figure("rneg_peak_ohm", rneg[peak])
+    m.figure("gm_at_peak_ms", gm[peak])
+    m.ensure(rneg[0] < 160 <= rneg[peak], "Rneg does not cross 160 ohm below the peak")
+    m.figure("gm_min_160_ms", float(np.interp(160, rneg[:peak + 1], gm[:peak + 1])))
+    m.ensure(gm[0] <= 1.4 and gm[-1] >= 4.1, "the sweep does not span the gm window 1.4 to 4.1 mS")
+    m.figure("rneg_at_1p4ms_ohm", float(np.interp(1.4, gm, rneg)))
+    m.figure("rneg_at_4p1ms_ohm", float(np.interp(4.1, gm, rneg)))
+
+
 BENCHES = {"negres": negres, "reenable": reenable, "run": run, "wake": wake, "dead": dead,
-           "reg_detect": reg_detect, "buf_qual": buf_qual, "buf_duty": buf_duty}
+           "reg_detect": reg_detect, "rneg_sweep": rneg_sweep, "buf_qual": buf_qual, "buf_duty": buf_duty,
+           "bias_start": bias_start, "buf_mismatch": buf_mismatch}
 
 
 def main():
