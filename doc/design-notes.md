@@ -1,24 +1,42 @@
 # Design notes
 
-Each design failure met while building santos, with its cause and its fix. Figures name
-the run that made them; all are schematic (no block is drawn yet) at tt, 1.8 V, 27 C
-unless a corner is named.
-
-## Measured at tt (first whole circuit)
-
-| figure | value | run |
-|---|---|---|
-| Rneg, normal speed (start-up bias) | 184 ohm | signoff sim negres (`make negres`), tt, schematic |
-| Rneg, fast-start | 213 ohm | same run |
-| regulated swing at XG, on transistors | 0.572 Vpp | idd bench (`make idd`, tools/idd.py: the preset swing where the envelope neither grows nor decays), tt, schematic, in the CI run of 9f064a8 |
-| running current, regulated, normal speed | 87.8 uA | same run |
-| power-down current, 125 C, 1.98 V | 3.6 nA (tt process), 4.1 nA (ff) | signoff sim pd (`make pd`), schematic |
-| qualification swing (first CLK_RAW edge, XG ramped up from 1 mVpp) | 0.158 Vpp | signoff sim buf_qual (`make buf_qual`), tt, schematic |
-| gated output, both speeds | 264 cycles, duty 49.4 % (fast = 1), 49.5 % (fast = 0) | run bench, tt, in the CI run of 9f064a8 |
-
-The figures of the last full sign-off run stand in README.md's table.
+Each design failure met while building santos, with its cause and its fix. Each figure
+names the run that made it and says whether it is schematic or extracted; the figures of
+the last full sign-off run stand in README.md's table.
 
 ## Failures and fixes
+
+### Core (santos_core) and its layout
+- **Preset moved XG off its bias (review R14).** The voltage step in series with Cs left
+  XG's mean 0.26 V above its bias, decaying over 15 us through RB, inside idd's fitting
+  window. Fix: a current source across Ls carries the motional current through the
+  operating point and falls with a 0.1 ns edge at t = 0. XG's mean over the first
+  microsecond is still 24.8 mV (normal) and 15.6 mV (fast) above its operating point at
+  0.4 Vpp (signoff sim run, tt, schematic). The remainder scales with the swing squared
+  (1.6 mV at 0.1 Vpp, 6.3 mV at 0.2 Vpp): M1's rectification raises S, which C1 couples
+  to XG until RB restores it in 3.3 us. It is listed in signoff/pending (r14_xg_mean).
+- **Placement by `move origin`.** The first script moved each generated device's origin
+  rather than the device, and scattered them. Fix: layout/common.tcl's `place` centres a
+  device on its bounding box.
+- **Saving the cell renamed it.** `save build/layout/CELL.mag` renamed the cell to its
+  path, and signoff found no cell of the block's name in the GDS. Fix: the scripts write
+  only the GDS.
+- **Contacts without metal enclosure.** Magic paints a contact area without its metals'
+  enclosure, and the first DRC of santos_core listed 311 via markers. Fix: `stack_um`
+  paints each metal 0.09 um around its cuts.
+- **The n-well ring erased whole.** An `erase` on the ring's outer box removed the whole
+  n-well around M1's deep n-well. Fix: the inner box only is erased.
+- **Notches at widened pads.** A grown via pad beside a narrower strip left 0.06 um
+  notches (m1.2 on RN's last strip and on the clamp gates). Fix: the strip is drawn at the
+  pad's width.
+- **Snake resistors extract short.** A 5 x 20 um high_po snake extracted as 96.36 um and
+  failed LVS against 100 um. Fix: straight strips joined by met1 (LVS merges series
+  resistors), RB as ten 50.1 um strips and RN as four 54 um strips of 0.69 um width (the
+  generator has no 1 um width).
+- Observation: Magic's extraction of santos_core adds met4-over-met3 capacitance under
+  the MIM top plates, 535 fF from S to VSSA beside C2 (5.3 %) and 235 fF from XG to S
+  beside C1 (4.7 %), at the tech file's 84 aF/um^2. Larger C1 and C2 lower Rneg about 3 %,
+  so the extracted figures are on the safe side; the netlist was kept as signoff makes it.
 
 ### Bias (santos_bias)
 - **Start-up injector stuck on.** The PTAT cell ran at 2.76 uA whatever RP was: the
@@ -28,10 +46,20 @@ The figures of the last full sign-off run stand in README.md's table.
 - **Mirror ratios off by 22 % (model bins).** A 20 um PMOS copying a 4 um diode gave 3.9
   instead of 5 uA: the kit's models are binned by width. Fix: every ratio is drawn as units
   of one width (m = 5 of 4 um).
-- **Spurious current of the kit's p-well/deep n-well diode.** `sky130_fd_pr__model__parasitic__diode_pw2dn`
-  drew about 0.33 uA at 0.5 V in ngspice (a test with an ideal 225 kohm and 2 uA), which
-  lifted VGB's replica source from 0.45 to 0.76 V and VGB to 1.47 V. Fix: the junction
-  stands as its capacitance (an estimate beside the wire loads) in santos_bias and santos_core.
+- **A spurious current blamed on the deep n-well diode (corrected, review R16).** The
+  first circuit's notes said that the kit's pw2dn diode drew 0.33 uA at 0.5 V and stood
+  an ideal capacitor in for it. The current was not the junction's. In ngspice 45 the
+  instance, given area and perimeter in um^2 and um as the kit intends, models its
+  capacitance correctly (297 fF for 980 um^2 and 168 um at 1.35 V reverse) but also adds
+  a DC conductance of about -24 uS from anode to ground, the same at 27 and 125 C and
+  whatever the cathode voltage: -10.8 uA at 0.45 V, so not a leakage. The 0.33 uA is
+  reproduced with an area of 10 um^2, a perimeter of 13 um and 2 uA into 225 kohm (SR at
+  0.524 V at both temperatures). Written in m^2 (980e-12, 168e-6) the instance draws only
+  gmin (1.35 pA), with no capacitance either (5e-20 F), which is why the review's
+  instance drew nothing. Fix: no diode instance and no ideal capacitor in the schematics;
+  the junction comes from the extracted layout (1.6 fF on SR in santos_bias, 16.9 fF from
+  S to VDDA in santos_core). Note that Magic extracts the p-well to deep n-well junction
+  at 0.12 fF/um^2, where the kit's model gives about 0.30 fF/um^2 at 1.35 V reverse.
 - **No room for a VGS/R reference.** A Vth-referenced cell stacks VSG(p) + VDS + VGS(n):
   1.19 + 0.1 + 0.62 V at ss, -40 C, 0.1 uA/um (pfet_01v8's |VTH| is about 1.05 to 1.15 V),
   more than 1.62 V. Fix: one self-biased PTAT cell; ITAIL = Ia - VGS(MA)/R0 from a diode and
@@ -43,6 +71,40 @@ The figures of the last full sign-off run stand in README.md's table.
 - **Wake timer three times too fast.** A 0.42/8 um PMOS copied 80 nA where W/L against the
   4/2 um diode says 26 nA (narrow-width bin); WAKE came 7.7 us after EN. Fix: two in series,
   WAKE at 12 to 26 us over the corners (signoff sim wake).
+
+- **Bias ratio spread by five weak-inversion mirrors (review R26).** r = ITH/ITAIL spread
+  with sigma 7.0 % at tt (16 samples, first circuit). Ia's error was multiplied by
+  1/(1 - u) in the R0 subtraction, the reference devices were single weak-inversion units
+  (about 2.9 % each), and Ip's own error reached r through u/(1 - u). Fix: two VP units
+  feed a diode of 2/20 um NMOS units in moderate inversion; one unit gives ITH, eleven
+  give IA; IA splits at A between R0 and three 8/16 um PMOS diodes, of which MTO copies a
+  third into ITAIL, so one mirror only follows the subtraction. The PTAT cell's PMOS
+  mirror moved into moderate inversion (strings of 4/8 um units), MN1 : MN2 = 1 : 8 units
+  of 10/4 um, and every VP copy is one 4/8 um unit as its own instance (R17). r is 0.619,
+  0.487, 0.402 at -40, 27, 125 C and its sigma 1.8, 1.0, 0.6 % (bias_ratio, 16 samples,
+  tt, extracted). The largest remaining errors at 27 C are MTH 0.53 %, MN1 0.40 % and
+  MTO 0.39 %.
+- **Start-up injector partly on when cold at 1.98 V.** SU sat at 0.5 to 0.6 V at
+  -40 C, 1.98 V and at ff_cold, and r read 0.53 to 0.55: the 4/0.5 um sense device has a
+  higher threshold than the long MN1 and barely beat the pull-up. Fix: a 20/4 um sense
+  device and two 0.42/20 um pull-ups in series; SU stays under 10 mV at every corner.
+- **Narrow copies of VP three times faster in moderate inversion.** Once the mirror left
+  weak inversion, the wake timer's 0.42 um copies ran about 3 x faster and WAKE came at
+  4.2 us. Fix: three 0.42/15 um devices in series (WAKE at 11.8 to 24 us over the
+  corners, 15.7 us at tt) and a 0.42/20 um ramp device MRP (boost ramp about 3 us).
+- **Ringing of the trapezoidal method on IREF.** An ammeter on IREF showed +-0.3 uA
+  alternating at every time step under trap, a numerical artefact. Fix: the bias block's
+  own benches use Gear (the crystal benches keep trap, which does not damp the crystal).
+- **Start-up slower with the larger mirror.** VP now carries about 4 pF, so the bias
+  settles in 3.4 to 4.6 us (bias_start_block, extracted) against 0.76 us before; the
+  limit is 20 us.
+- **Layout: a via3 too small to draw a cut.** A via3 area of 0.3 um drew no cut; DRC
+  passed but LVS showed the MIM top plates open. Fix: via3 areas of 0.4 um or more.
+- **Layout: MIM spacing.** capm must stay 1.34 um from unrelated met3 (capm.11); the
+  second column of capacitors moved 0.4 um.
+- **Layout: resistor heads.** Each strip adds a contact head, so extracted IREF is 1.6 %
+  low (4.92 uA); r is unchanged because R0 and RP shift alike. RS went from 225 to
+  220 kohm to keep VGB at 1.146 V.
 
 ### Regulator (santos_reg)
 - **PMOS pair did not regulate.** The first cut used a PMOS Vittoz pair (gates on ground,
@@ -64,6 +126,18 @@ The figures of the last full sign-off run stand in README.md's table.
 - **Known coupling, kept for now:** M4's gate sits on the IREF node; when IDET takes all of
   IREF (swing far above regulation) the node falls, the tail leaves saturation and mean I5
   stops rising (reg_detect: flat at 0.69 uA above 0.74 Vpp). The core is off there anyway.
+
+- **CAV clamped by the MIM generator (review R24).** The generator draws 2 to 30 um a
+  side and clamps silently, so the 44.57 um CAV would have been drawn at 30 um (1.8 pF)
+  and failed LVS on size. Fix: three units of 20.6 um with the MAV and MAO gates (1.5 pF)
+  for tau_RC = 0.69 us.
+- **Threshold sensitive to the wiring on V5.** The threshold swing moves about 4 % for
+  10 fF on V5 (CC's attenuator), so the drawn V5 route is kept short and CC sits next to
+  M5.
+- **Mirror copies read through device names (review R25).** reg_detect read I5, IDET, ITH
+  and ITAIL as @m... currents, which an extracted netlist renumbers. Fix: the bench feeds
+  ITAIL and ITH from sources fitted to santos_bias's extracted port currents at tt and
+  reads every current at a port.
 
 ### Buffer (santos_buf)
 - **Gain from R and C spread too much.** A shunt-feedback gain of R_fb w C_c spreads 1.56:1
@@ -109,6 +183,23 @@ The figures of the last full sign-off run stand in README.md's table.
 - Figures of the buffer alone (buf_qual in the CI run of 9f064a8, schematic):
   qualification 0.146 to 0.187 Vpp over the five corners, duty at 1.1 x 49.7 to 52.7 %,
   34 uA at tt (70 uA at ff_hot), 40 to 51 fF on XG, no runts.
+
+- **Comparator offset against the hysteresis window (review R22).** The first
+  comparator's 0.5/0.5 um inputs gave about 19 mV sigma at B against a +-123 mV window;
+  at 1.1 times the qualification swing 10 of 16 mismatch samples made no full cycle. Fix:
+  DP takes B through a 12 um MIM (Cin) and its DC from a mid-supply node M, so the
+  thresholds sit about B's own mean with no replica trip point, and the hysteresis
+  moves DM only (+-90 mV about M). The first stage is an NMOS pair of two 3/1 um units a
+  side with long lvt loads. Offset sigma at B 1.7 mV, qualification 0.145 to 0.155 Vpp,
+  duty at 1.1 x 47.1 to 51.6 % (buf_offset and buf_mismatch, 16 samples, tt, schematic).
+- **A full output swing kicked DP.** The first stage's outputs swung rail to rail and
+  kicked DP through Cgd, which shortened the first CLK_RAW pulse. Fix: cross-coupled
+  diode clamps on the first stage's outputs.
+- **A rebound of CO flipped E back at ss, 125 C.** With 0.42 um feedback devices in the
+  Schmitt inverter, CO's rebound after a toggle crossed the lower threshold. Fix: 1 um
+  feedback devices.
+- **Wake transient charge on Cin.** B's settling after enable left charge on Cin. Fix: a
+  transmission gate holds DP at M while HOLD is high and opens before OUT's hold releases.
 
 ### Sequencer (santos_seq)
 - **CLK_OUT unknown after reset while CLK_RAW is high.** The gate latch had no reset and is
