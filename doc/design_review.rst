@@ -1,0 +1,228 @@
+santos design review
+====================
+
+1. Findings
+-----------
+
+Every finding of the design reviews of the plan (R1 to R13), of the first whole circuit
+(R14 to R21), of the layout and model plan (R22 to R26) and of the second review (S1 to
+S3) is listed below with its failing case, its severity, the fix, the test or run that
+covers it and its result. "signoff run" is ``signoff run signoff/santos.toml`` at every
+corner and "signoff sim X" one bench; each result says whether it is schematic or
+extracted. High severity breaks a binding row, medium a project row or a later part,
+low the method.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 6 20 18 20 8
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Result
+     - Status
+   * - R1
+     - M1's body on VSSA: gmb = 0.25 gm at S caps Rneg at 142 ohm, under rneg_fast's 160.
+     - High
+     - M1 in its own p-well in deep n-well, body on S, drawn so.
+     - negres at every corner; fault m1_body_to_vssa (layout and schematic without the deep n-well) must fail rneg_fast.
+     - rneg_fast 193 to 213 ohm (schematic, first circuit); with the fault 144 ohm at tt (signoff sim negres in a patched copy, core extracted).
+     - Covered
+   * - R2
+     - Too much gm at ff_cold puts fast start past the peak of Re(Zc): 153 ohm.
+     - High
+     - Fast gm centred near the optimum; IREF from the PTAT cell.
+     - negres at every corner; ``make rneg-sweep`` (Rneg against gm at tt, ss_hot, ff_cold), doc/corner-crossings.md.
+     - Rneg >= 167.7 ohm over the gm window of 1.4 to 4.1 mS at all three corners; peak 209.7 to 234.4 ohm (core extracted).
+     - Covered
+   * - R3
+     - Detector driven at 8 to 11 n UT is ill-conditioned.
+     - High
+     - Attenuator CC (alpha 0.7), NMOS pair K = 8, source capacitor CS.
+     - reg_detect at -40, 27, 125 C (row reg_threshold); santos_reg's own row reg_threshold_block at five corners, extracted.
+     - Threshold 0.419 to 0.500 Vpp at tt over temperature; 0.416 to 0.510 Vpp over the five corners; slope 1.45 to 1.59 (extracted).
+     - Covered on transistors; the model's law waits for the model
+   * - R4
+     - Threshold taken before averaging rectifies M5's pulses.
+     - High
+     - I5 averaged on CAV at its mirror diode, ITH subtracted after.
+     - idd: the regulated swing on transistors at every corner (row swing_transistors).
+     - See README's table (idd at five corners).
+     - Transistor half covered; the model comparison is open
+   * - R5
+     - One reference cannot flatten the swing over temperature.
+     - High
+     - ITAIL from the PTAT cell, ITH from the resistor-biased path: r falls with temperature.
+     - bias_ratio at -40, 27, 125 C (rows bias_r_mismatch, _cold, _hot).
+     - r = 0.619, 0.487, 0.402 at tt; -3.8 % from 1.62 to 1.98 V (santos_bias extracted).
+     - Covered on transistors; the regulate rows wait for the model
+   * - R6
+     - A high-gain chain toggles from a few mVpp and qualifies the clock on runts.
+     - High
+     - A Schmitt comparator after the linear stage; quiet below 0.1 to 0.2 Vpp.
+     - buf_qual (rows buf_qualification, buf_quiet_below, buf_runts); the whole-circuit run.
+     - Qualification 0.141 to 0.172 Vpp over the corners, no edge below, no runt (schematic).
+     - Buffer covered; the sequencer inside the ramp is open (r6_seq_ramp)
+   * - R7
+     - BOOST falls on the gate's edge and steps XG's DC.
+     - Medium
+     - The boost leg turns off through an RC ramp.
+     - run, fast = 1: duty from the first gated cycle (row duty).
+     - See README's table.
+     - Covered
+   * - R8
+     - A falling EN cuts the last CLK_OUT pulse.
+     - Medium
+     - The gate closes through its latch; HOLD and the EN delay keep the analog on.
+     - seq bench with EN at seeded random phases; run drops EN while CLK_RAW is high.
+     - seq: 0 failures; run: the last pulse whole (see README's table).
+     - Covered
+   * - R9
+     - The model leaves out C_XG, C_S, G_S and reads 12 to 16 % high.
+     - High
+     - Take them from the core's netlist at each corner.
+     - agree rows.
+     - No model yet.
+     - Open
+   * - R10
+     - The hot swing overruns the 3 uW drive level.
+     - Low (stretch row)
+     - Swing flattened over temperature (R5).
+     - drive_level (model).
+     - No model yet.
+     - Open
+   * - R11
+     - Start-up measured on the enable kick.
+     - Medium
+     - Model start-up benches begin at XG's bias; wake reports the kick apart.
+     - wake prints kick_mvpp.
+     - 9 to 69 uVpp over the crossings and corners (doc/corner-crossings.md).
+     - Covered for transistors; the model's start is open
+   * - R12
+     - The model cannot place the boost release.
+     - High
+     - A buffer element with the qualification swing and delay of santos_buf.
+     - startup (model).
+     - No model yet.
+     - Open
+   * - R13
+     - CI time has no margin.
+     - Medium
+     - Budgets per bench; make test prints each bench's wall time and core-seconds.
+     - tools/bench_times.py after every signoff run of make test.
+     - See README (CI run).
+     - Covered
+   * - R14
+     - The voltage preset in series with Cs left XG 0.26 V above its bias for 15 us.
+     - Medium
+     - The motional current is preset by a current source across Ls, released with a 0.1 ns edge.
+     - run prints xg_mean_shift_mv (XG's mean over the first microsecond less its operating point).
+     - 24.8 mV normal, 15.6 mV fast at 0.4 Vpp (signoff sim run, tt, schematic); 1.6 and 6.3 mV at 0.1 and 0.2 Vpp: square-law rectification at S through C1, relaxing in 3.3 us.
+     - Partly met; 10 mV not met at 0.4 Vpp (pending r14_xg_mean)
+   * - R15
+     - The regulated swing on transistors is known at tt only.
+     - Medium
+     - idd's swing as a row at every corner.
+     - Row swing_transistors (0.4 to 0.8 Vpp).
+     - See README's table.
+     - Covered
+   * - R16
+     - A note blamed the kit's deep n-well diode for 0.33 uA.
+     - Low
+     - Cause found: ngspice 45 adds a -24 uS conductance to the instance in um units; the junction now comes from the extracted layout.
+     - Operating points of the pw2dn instance (doc/design-notes.md); LVS of santos_core and santos_bias with no ideal element.
+     - 0.33 uA reproduced; no ideal junction capacitor left.
+     - Closed
+   * - R17
+     - Copies made with m share one mismatch draw.
+     - Medium
+     - One instance a unit: MS (20), MDET (25), the IREF, boost and r-path units, MA.
+     - LVS of each drawn block; mismatch rows.
+     - Rneg sigma 1.8 % normal, 0.3 % fast (16 samples, tt).
+     - Covered
+   * - R18
+     - The buffer's feedback stage has no stability result.
+     - Medium
+     - Loop gain from a loop break at the inverter's gates (tools/buf_loop.py).
+     - Row buf_loop_margin (>= 60 degrees) at every corner.
+     - Phase margin 106 to 122 degrees, unity gain 46 to 214 MHz (schematic).
+     - Covered
+   * - R19
+     - CI stops where python3 is externally managed.
+     - Medium
+     - .ci/run makes a virtual environment, first on PATH.
+     - CI on a fresh clone with /usr/bin first on PATH.
+     - See README (CI run).
+     - Covered
+   * - R20
+     - The review table was not where the specification puts it.
+     - Low
+     - One folder doc/, this table in doc/design_review.rst.
+     - This file.
+     - Moved.
+     - Closed
+   * - R21
+     - Files opened with summaries.
+     - Low
+     - One ruled banner a file; reasons beside the devices.
+     - Reading the sources.
+     - Banners in every source file.
+     - Closed
+   * - R22
+     - The comparator's 19 mV offset swamps the +-123 mV window.
+     - High
+     - AC-coupled comparator input about B's own mean; 3/1 um input units.
+     - Rows buf_offset_sigma (<= 4 mV), buf_qual_mismatch, buf_duty_mismatch (16 samples, tt).
+     - Offset sigma 1.7 mV; qualification 0.145 to 0.155 Vpp; duty at 1.1 x 47.1 to 51.6 % (schematic).
+     - Covered
+   * - R23
+     - CI time after the drawn circuit and the model is 1.5 to 3 times the aim.
+     - Medium
+     - Mismatch decks of 30 s or less; core-seconds printed.
+     - tools/bench_times.py in make test.
+     - See README (CI run).
+     - Covered for this part; the model's budget is open
+   * - R24
+     - The MIM generator clamps CAV and Cx.
+     - Medium
+     - CAV as three 20.6 um units; the buffer's small MIMs at 2 um or more.
+     - LVS of santos_reg (and of santos_buf once drawn).
+     - santos_reg LVS match.
+     - Covered for santos_reg; santos_buf open with its layout
+   * - R25
+     - Device-name probes vanish in extracted netlists.
+     - Medium
+     - Benches read currents at ports and named nets.
+     - reg_detect, bias_ratio, core_negres, rneg_sweep on extracted blocks.
+     - All run extracted.
+     - Covered
+   * - R26
+     - The bias ratio r, not the pair, sets the swing's mismatch (sigma 7 %).
+     - High
+     - Fewer, larger mirrors in moderate inversion; one mirror after the subtraction.
+     - Rows bias_r_mismatch (three temperatures) and reg_threshold_mismatch (16 samples, tt).
+     - sigma(r) 1.0 % at 27 C, 1.8 % at -40 C, 0.6 % at 125 C; threshold 0.427 to 0.458 Vpp at 3 sigma (extracted).
+     - Covered; r per model sample is open
+   * - S1
+     - Re-enable while the crystal rings counts edges of a wrong bias.
+     - Medium
+     - The wake timer holds the sequencer's counter in reset.
+     - reenable (row reenable_duty).
+     - See README's table.
+     - Covered
+   * - S2
+     - The gate opens at 0.11 to 0.22 Vpp but duty was measured at 0.4 Vpp.
+     - Medium
+     - Thresholds symmetric about the stage's own mean; duty at 1.1 x the qualification swing.
+     - Rows buf_duty_qual, buf_duty_mismatch.
+     - 49.0 to 50.8 % over the corners (schematic).
+     - Covered
+   * - S3
+     - EN falling near a CLK_RAW edge.
+     - Medium
+     - EN through two CLK_RAW flops; EN delay >= 200 ns.
+     - Row en_delay; fault en_unsynchronised must fail seq_bench.
+     - 315 ns at ff_cold (signoff sim endelay, santos_bias extracted).
+     - Covered
