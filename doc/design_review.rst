@@ -49,7 +49,7 @@ low the method.
      - High
      - I5 averaged on CAV at its mirror diode, ITH subtracted after.
      - idd: the regulated swing on transistors at every corner (row swing_transistors).
-     - See README's table (idd at five corners).
+     - Regulated swing 0.463 to 0.623 Vpp over the five corners (signoff run signoff/santos.toml, extracted).
      - Transistor half covered; the model comparison is open
    * - R5
      - One reference cannot flatten the swing over temperature.
@@ -63,14 +63,14 @@ low the method.
      - High
      - A Schmitt comparator after the linear stage; quiet below 0.1 to 0.2 Vpp.
      - buf_qual (rows buf_qualification, buf_quiet_below, buf_runts); the whole-circuit run.
-     - Qualification 0.141 to 0.172 Vpp over the corners, no edge below, no runt (schematic).
-     - Buffer covered; the sequencer inside the ramp is open (r6_seq_ramp)
+     - Qualification 0.130 to 0.184 Vpp over the corners, no edge below (extracted); a short first pulse at four corners and up to 33 short pulses on the slow ramp at ss_cold (rows buf_runts, buf_duty_runts, extracted).
+     - Open on the extracted buffer (pending buf_runts, buf_duty_runts); the sequencer inside the ramp is open (r6_seq_ramp)
    * - R7
      - BOOST falls on the gate's edge and steps XG's DC.
      - Medium
      - The boost leg turns off through an RC ramp.
      - run, fast = 1: duty from the first gated cycle (row duty).
-     - See README's table.
+     - duty 47.7 to 51.3 % from the first gated cycle, both speeds, every corner (signoff run signoff/santos.toml, extracted).
      - Covered
    * - R8
      - A falling EN cuts the last CLK_OUT pulse.
@@ -112,21 +112,21 @@ low the method.
      - Medium
      - Budgets per bench; make test prints each bench's wall time and core-seconds.
      - tools/bench_times.py after every signoff run of make test.
-     - See README (CI run).
-     - Covered
+     - 18,446 core-seconds against 11,000 (signoff run signoff/santos.toml, extracted); listed as r23_ci_time.
+     - Printed; the budget is not met (pending r23_ci_time)
    * - R14
      - The voltage preset in series with Cs left XG 0.26 V above its bias for 15 us.
      - Medium
      - The motional current is preset by a current source across Ls, released with a 0.1 ns edge.
      - run prints xg_mean_shift_mv (XG's mean over the first microsecond less its operating point).
-     - 24.8 mV normal, 15.6 mV fast at 0.4 Vpp (signoff sim run, tt, schematic); 1.6 and 6.3 mV at 0.1 and 0.2 Vpp: square-law rectification at S through C1, relaxing in 3.3 us.
+     - 25.1 mV normal, 15.6 mV fast at 0.4 Vpp (signoff run signoff/santos.toml, tt, extracted; 24.8 and 15.6 mV on the schematic); 1.6 and 6.3 mV at 0.1 and 0.2 Vpp: square-law rectification at S through C1, relaxing in 3.3 us.
      - Partly met; 10 mV not met at 0.4 Vpp (pending r14_xg_mean)
    * - R15
      - The regulated swing on transistors is known at tt only.
      - Medium
      - idd's swing as a row at every corner.
      - Row swing_transistors (0.4 to 0.8 Vpp).
-     - See README's table.
+     - 0.463 (ss_cold) to 0.623 Vpp over the five corners (extracted).
      - Covered
    * - R16
      - A note blamed the kit's deep n-well diode for 0.33 uA.
@@ -147,7 +147,7 @@ low the method.
      - Medium
      - Loop gain from a loop break at the inverter's gates (tools/buf_loop.py).
      - Row buf_loop_margin (>= 60 degrees) at every corner.
-     - Phase margin 106 to 122 degrees, unity gain 46 to 214 MHz (schematic).
+     - Phase margin 111 to 121 degrees, loop gain at 20 MHz 4.9 to 8.2 dB (extracted).
      - Covered
    * - R19
      - CI stops where python3 is externally managed.
@@ -175,15 +175,15 @@ low the method.
      - High
      - AC-coupled comparator input about B's own mean; 3/1 um input units.
      - Rows buf_offset_sigma (<= 4 mV), buf_qual_mismatch, buf_duty_mismatch (16 samples, tt).
-     - Offset sigma 1.7 mV; qualification 0.145 to 0.155 Vpp; duty at 1.1 x 47.1 to 51.6 % (schematic).
-     - Covered
+     - Offset sigma 0.81 mV; qualification 0.134 to 0.148 Vpp; duty at 1.1 x 48.1 to 55.2 %, one sample over 55 % (extracted).
+     - Offset covered; duty at 1.1 x open on the extracted buffer (pending buf_duty_mismatch)
    * - R23
      - CI time after the drawn circuit and the model is 1.5 to 3 times the aim.
      - Medium
      - Mismatch decks of 30 s or less; core-seconds printed.
      - tools/bench_times.py in make test.
-     - See README (CI run).
-     - Covered for this part; the model's budget is open
+     - 18,446 core-seconds for signoff/santos.toml (run 6,375, reenable 3,965, idd 3,706); mismatch decks 17 to 45 s a sample (extracted).
+     - Printed; the budget is not met (pending r23_ci_time)
    * - R24
      - The MIM generator clamps CAV and Cx.
      - Medium
@@ -210,15 +210,15 @@ low the method.
      - Medium
      - The wake timer holds the sequencer's counter in reset.
      - reenable (row reenable_duty).
-     - See README's table.
+     - 47.9 (ss_hot) to 51.2 % (signoff run signoff/santos.toml, extracted).
      - Covered
    * - S2
      - The gate opens at 0.11 to 0.22 Vpp but duty was measured at 0.4 Vpp.
      - Medium
      - Thresholds symmetric about the stage's own mean; duty at 1.1 x the qualification swing.
      - Rows buf_duty_qual, buf_duty_mismatch.
-     - 49.0 to 50.8 % over the corners (schematic).
-     - Covered
+     - 50.1 to 53.4 % over the corners; 48.1 to 55.2 % over 16 mismatch samples at tt (extracted).
+     - Corners covered; mismatch open (pending buf_duty_mismatch)
    * - S3
      - EN falling near a CLK_RAW edge.
      - Medium

@@ -33,14 +33,16 @@ XCVD  VD    VSSA  sky130_fd_pr__cap_mim_m3_1  w=10   l=10
 *---- linear stage ----
 * Cc top plate on XG; about 35 fF on XG at 20 MHz (buf_qual)
 XCC   XG    A     sky130_fd_pr__cap_mim_m3_1  w=4.3  l=4.3
-* Inverter, two units: 16.5 uA at tt, gm about 190 uS. The lvt PMOS keeps
-* the trip point inside a 1.62 V supply at ss, -40 C.
-XN1A  B        A      VSSA  VSSA  sky130_fd_pr__nfet_01v8      w=1     l=1     ad=0.29    as=0.29    pd=2.58   ps=2.58
-XN1B  B        A      VSSA  VSSA  sky130_fd_pr__nfet_01v8      w=1     l=1     ad=0.29    as=0.29    pd=2.58   ps=2.58
-XP1A  B        A      VA    VA    sky130_fd_pr__pfet_01v8_lvt  w=1.25  l=1     ad=0.3625  as=0.3625  pd=3.08   ps=3.08
-XP1B  B        A      VA    VA    sky130_fd_pr__pfet_01v8_lvt  w=1.25  l=1     ad=0.3625  as=0.3625  pd=3.08   ps=3.08
-* Gain Cc/Cf = 2, a MIM ratio; 1.3 to 1.5 after the loop gain at 20 MHz
-XCF   A     B     sky130_fd_pr__cap_mim_m3_1  w=3    l=3
+* Inverter, two units of L = 0.5 um: 33 uA at tt. L = 1 um left too little
+* loop gain at 20 MHz at ss, -40 C once drawn (design notes). The lvt PMOS
+* keeps the trip point inside a 1.62 V supply at ss, -40 C.
+XN1A  B        A      VSSA  VSSA  sky130_fd_pr__nfet_01v8      w=1     l=0.5   ad=0.29    as=0.29    pd=2.58   ps=2.58
+XN1B  B        A      VSSA  VSSA  sky130_fd_pr__nfet_01v8      w=1     l=0.5   ad=0.29    as=0.29    pd=2.58   ps=2.58
+XP1A  B        A      VA    VA    sky130_fd_pr__pfet_01v8_lvt  w=1.25  l=0.5   ad=0.3625  as=0.3625  pd=3.08   ps=3.08
+XP1B  B        A      VA    VA    sky130_fd_pr__pfet_01v8_lvt  w=1.25  l=0.5   ad=0.3625  as=0.3625  pd=3.08   ps=3.08
+* Gain Cc/Cf = 3.1, a MIM ratio; 1.5 to 1.9 after the loop gain at 20 MHz,
+* extracted (2.45 um sets the qualification swing of the drawn block)
+XCF   A     B     sky130_fd_pr__cap_mim_m3_1  w=2.45 l=2.45
 * Rfb: 1.9 Mohm in 16 strips, self-bias only (A = B in DC)
 XR1    B     r1    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
 XR2    r1    r2    VSSA  sky130_fd_pr__res_high_po  w=0.35  l=124.4
@@ -161,8 +163,4 @@ XN8   CLK_RAW  HOLD   VSSA  VSSA  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  a
 XP8   ck1      HOLD   VD    VD    sky130_fd_pr__pfet_01v8      w=4     l=0.15  ad=1.16    as=1.16    pd=8.58   ps=8.58
 XP5   CLK_RAW  OUTB   ck1   VD    sky130_fd_pr__pfet_01v8      w=4     l=0.15  ad=1.16    as=1.16    pd=8.58   ps=8.58
 
-*---- estimated wires (schematic only) ----
-CWB   B     VSSA  5f
-CWO   OUT   VSSA  3f
-CWOB  OUTB  VSSA  3f
 .ends santos_buf

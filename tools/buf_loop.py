@@ -53,8 +53,16 @@ wrdata loop.txt vu ii
 """
 
 
-def cut(cells):
-    """The santos_buf subcircuit with the inverter's gates moved from A to A_G."""
+def inverter_devices(line):
+    """True for a transistor of the inverter: gate on A, drain or source on B."""
+    word = line.split()
+    return (len(word) > 5 and word[0][0] in "XxMm" and "fet" in line
+            and word[2].lower() == "a" and "b" in (word[1].lower(), word[3].lower()))
+
+
+def cut(cells, expected):
+    """The santos_buf subcircuit with the inverter's gates moved from A to A_G.
+    Extraction lists a device's drain and source in either order."""
     lines, inside, moved = [], False, 0
     for line in cells.splitlines():
         word = line.split()
@@ -62,13 +70,14 @@ def cut(cells):
             inside = word[1] == "santos_buf"
         elif word and word[0].lower() == ".ends":
             inside = False
-        elif inside and word and word[0][0] in "XxMm" and "fet" in line and len(word) > 5:
-            if word[1].lower() == "b" and word[2].lower() == "a":
-                word[2] = "A_G"
-                line = " ".join(word)
-                moved += 1
+        elif inside and inverter_devices(line):
+            word[2] = "A_G"
+            line = " ".join(word)
+            moved += 1
         lines.append(line)
-    m.ensure(moved >= 2, f"found {moved} inverter devices (drain B, gate A) in santos_buf")
+    m.ensure(moved == expected,
+             f"found {moved} inverter devices (gate A, drain or source B) in santos_buf, "
+             f"{expected} in ip/santos_buf.spice")
     return "\n".join(lines) + "\n", moved
 
 
@@ -76,7 +85,9 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    cells, moved = cut(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    schematic = (ROOT / "ip" / "santos_buf.spice").read_text().splitlines()
+    expected = sum(1 for line in schematic if inverter_devices(line))
+    cells, moved = cut(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), expected)
     deck = folder / "loop.sp"
     deck.write_text("* santos_buf linear stage, loop gain\n" + header + "\n" + cells + BODY.format(vdd=vdd))
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)

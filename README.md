@@ -9,8 +9,12 @@ the clock is qualified. A small sequencer counts 256 qualified edges, then raise
 opens CLK_OUT glitch-free. 1.8 V devices, 1.62 to 1.98 V, -40 to 125 C; crystal bench model
 Ls 6.3 mH, Cs 10 fF, Rs 40 ohm, Cp 5 pF, with 1 pF of pin.
 
-Status: first whole circuit, schematic only (no block is drawn yet). What is not met or not
-built stands in `signoff/pending`, which CI prints.
+Status: the whole analog circuit drawn. The four analog blocks are Magic scripts placing
+the kit's device generators; each is DRC clean (KLayout deck and Magic), matches its
+schematic in LVS, and meets its own row extracted at the five corners. The whole-circuit
+rows run on the extracted blocks. The Verilog-A model, the sequencer's flow and the
+datasheet are not built yet. What is not met or not built stands in `signoff/pending`,
+which CI prints.
 
 ## Block diagram
 
@@ -29,57 +33,96 @@ built stands in `signoff/pending`, which CI prints.
    |  to ground |                                                      |
    +--> [santos_reg]  CC -> M5 (1) | M4 (8), CS on the shared source;  |
    |      mean I5 on CAV at its mirror diode, then - ITH -> IDET (x25) |
-   +--> [santos_buf]  CC -> self-biased inverter (gain Cc/Cf) -> Schmitt (replica-centred)
-                        -> CLK_RAW (quiet below about 0.15 Vpp) ----------+
+   +--> [santos_buf]  CC -> self-biased inverter (gain Cc/Cf) -> Cin -> comparator with
+                        hysteresis about B's mean -> Schmitt -> CLK_RAW (quiet below
+                        0.13 to 0.18 Vpp) ------------------------------------+
 ```
 
 Files: `ip/santos_core.spice`, `ip/santos_bias.spice`, `ip/santos_reg.spice`,
 `ip/santos_buf.spice` (one block each, sizes and their reasons beside the devices),
-`ip/santos_xo.spice` (the analog top, wiring), `rtl/santos_seq.sv` (the sequencer),
-`benches/` (ngspice decks), `tools/` (measurement module, post scripts, gm/ID tables,
-command benches), `doc/` (gm/ID tables, design notes, review table).
+`ip/santos_xo.spice` (the analog top, wiring and inter-block wire loads),
+`layout/santos_*.tcl` (one Magic script a block, `layout/common.tcl` shared),
+`rtl/santos_seq.sv` (the sequencer), `benches/` (ngspice decks), `tools/` (measurement
+module, post scripts, gm/ID tables, command benches, the layout plots),
+`signoff/` (configurations, the locked limits, `pending`), `tests/` (pytest, planted
+faults in `tests/faults/`), `doc/` (gm/ID tables, design notes, review table
+`design_review.rst`, corner crossings, layout plots `layout_santos_*.png`).
 
 ## Results
 
-Schematic simulations (no layout yet; estimated wire loads) from the CI run of 9f064a8 (`bash .ci/run` on a fresh clone, empty HOME, 2026-12-24):
-`signoff run signoff/santos.toml` inside `make test`, which prints the run's table
-(build/signoff/santos/spec/table.md). Model and flow rows wait for their parts.
+Figures from `signoff run signoff/santos.toml` on the tree of commit {C} (the run inside
+`make test`, which prints the table build/signoff/santos/spec/table.md), 2026-12-24.
+santos_core, santos_bias, santos_reg and santos_buf are simulated from their extracted
+layouts (wiring capacitance, no wire resistance); the sequencer is its RTL, co-simulated.
+Model and flow rows wait for their parts.
 
-| row | limit | figure (worst; range over corners) | from | run |
+| row | limit | figure (worst; range over corners) | from | bench |
 |---|---|---|---|---|
-| rneg_normal | >= 120 ohm | 161.5 (ss_cold); 161.5 to 191.9 | schematic | negres, every corner |
-| rneg_fast | >= 160 ohm | 193.5 (ff_cold); 193.5 to 212.7 | schematic | negres, every corner |
-| osc_tt | >= 100 | 264 gated cycles, both speeds | schematic | run, tt, fast 0 and 1 |
-| osc | >= 100 | 183 (ss_hot); 183 to 307 | schematic | run, every corner, both speeds |
-| duty | 45 to 55 % | 48.6 (ss_cold, fast); 48.6 to 50.3 | schematic | run, every corner, both speeds |
-| idd_run | <= 300 uA | 87.8 uA at the regulated 0.572 Vpp | schematic | idd (tools/idd.py), tt |
-| ipd | <= 1000 nA | 4.06 nA (ff); 3.2 to 4.1 | schematic | pd, 125 C, 1.98 V |
-| buf_start | <= 20 us | 0.22 us (ss_hot) | schematic | wake, every corner |
-| bias_start | <= 20 us | 0.76 us (ss_cold) | schematic | wake, every corner |
+| rneg_normal | >= 120 ohm | 160.9 (ss_cold); 160.9 to 190.7 | extracted | negres, every corner |
+| rneg_fast | >= 160 ohm | 198.0 (ff_cold); 198.0 to 214.3 | extracted | negres, every corner |
+| osc_tt | >= 100 | 242 gated cycles (tt, normal) | extracted | run, tt, both speeds |
+| osc | >= 100 | 174 (ss_hot); 174 to 269 | extracted | run, every corner, both speeds |
+| duty | 45 to 55 % | 47.7 (ss_hot, fast); 47.7 to 51.3 | extracted | run, every corner, both speeds |
+| idd_run | <= 300 uA | 158.8 uA at the regulated 0.464 Vpp | extracted | idd (tools/idd.py), tt |
+| ipd | <= 1000 nA | 4.70 nA (ff_hot); 3.80 to 4.70 | extracted | pd, 125 C, 1.98 V |
+| buf_start | <= 20 us | 0.98 us (ss_cold) | extracted | wake, every corner |
+| bias_start | <= 20 us | 5.19 us (ss_hot) | extracted | wake, every corner |
 | seq_bench, seq_reset | 0, 0 | 0, 0 | RTL in Icarus | seq |
 | startup_fast, startup_normal, swing, swing_mismatch, loop_settles, agree_normal, agree_fast, drive_level, startup_normal_3ms | | not built | model | pending |
 | flow_route, slack_* | | not built | flow | pending |
 
-The project's own rows (same run): a dead crystal leaves READY and CLK_OUT low (0 edges);
-EN delay 283 ns at ff_cold (>= 200); duty 48.7 % (ss_cold) from the first gated cycle after
-re-enabling with the crystal still ringing; the buffer's first edge at 0.146 to 0.187 Vpp,
-its duty (the cycle farthest from 50 %) at 1.1 times that swing 49.7 to 52.7 %, at 0.2 and
-0.8 Vpp 49.7 to 52.2 %, no runt (slow ramp included), 40 to 51 fF on XG; r = ITH/ITAIL 0.63, 0.49, 0.40 at -40, 27, 125 C, regulation starting at
-0.47 to 0.52 Vpp.
+The project's own rows (same run, extracted): a dead crystal leaves READY and CLK_OUT low;
+EN delay 315 ns at ff_cold (>= 200); duty 47.9 % (ss_hot) from the first gated cycle after
+re-enabling with the crystal still ringing; the regulated swing on transistors 0.463 to
+0.623 Vpp (R15); the buffer's first edge at 0.130 to 0.184 Vpp, no edge below it, its duty
+at 1.1 times that swing 50.1 to 53.4 %, at 0.2 and 0.8 Vpp 46.7 to 53.8 %, 32 to 42 fF on
+XG, phase margin of its linear stage 111 to 121 degrees (R18); regulation starting at 0.419
+to 0.500 Vpp (tt, -40 to 125 C).
+
+Mismatch (16 samples at tt, fixed seeds, extracted): Rneg 177.3 to 186.1 ohm (normal),
+212.2 to 215.2 ohm (fast); r = ITH/ITAIL 0.473 to 0.502 at 27 C at 3 sigma (0.586 to 0.651
+at -40 C, 0.394 to 0.410 at 125 C); the regulation threshold 0.427 to 0.458 Vpp at
+3 sigma; the buffer's qualification swing 0.134 to 0.148 Vpp, its comparator's centre
+sigma 0.81 mV at B.
+
+Not met (in `signoff/pending`, with their causes): the buffer's first CLK_RAW pulse after
+qualification is shorter than 40 % of the period at four corners (buf_runts, 1) and the
+slow ramp gives short low pulses just above the opening (buf_duty_runts, up to 33 at
+ss_cold); its duty at 1.1 times the qualification swing reaches 55.2 % in one mismatch
+sample of 16 (buf_duty_mismatch); XG's mean after the preset (r14_xg_mean, 25.1 mV against
+10 mV); CI's 18,446 core-seconds against 11,000 (r23_ci_time). The gated CLK_OUT is not
+affected by the first three: its duty stays inside 47.7 to 51.3 %.
+
+Each drawn block's own configuration (`signoff run signoff/santos_BLOCK.toml`, extracted,
+five corners; the block fed from bench sources through real impedances):
+
+| block | row | limit | figure | area (um2) |
+|---|---|---|---|---|
+| santos_core | core_rneg_normal | >= 120 ohm | 163.1 (ss_hot) to 201.6 | 19,339 |
+| santos_bias | bias_start_block | <= 20 us | 3.44 to 4.40 us (ss_cold) | 19,919 |
+| santos_reg | reg_threshold_block | 0.35 to 0.8 Vpp | 0.416 (ss_cold) to 0.510 (ff_hot) | 9,749 |
+| santos_buf | buf_qual_block | 0.1 to 0.2 Vpp | 0.129 (ff_cold) to 0.187 (ss_cold) | 9,462 |
+
+Runs outside CI, recorded in doc/corner-crossings.md: each block's shortest bench at the
+corner crossings (`make crossings`) and Rneg against M1's gm (`make rneg-sweep`, review R2).
 
 ## Set-up and use
 
-The project needs ngspice 45 (with d_cosim and its Icarus bridge), Icarus Verilog, Python 3
-with numpy and pytest, the SKY130 kit under `$PDK_ROOT` (`$PDK`, default sky130A), and the
-sign-off tool **`signoff`**, the project's sign-off. Only a run whose last line is
-`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`.
+The project needs ngspice 45 (with d_cosim and its Icarus bridge), Icarus Verilog, Magic
+and netgen, KLayout, Python 3 with numpy, matplotlib and pytest (`.ci/run` puts them in a
+virtual environment, `.venv`), the SKY130 kit under `$PDK_ROOT` (`$PDK`, default sky130A),
+and the sign-off tool **`signoff`**, the project's sign-off (DRC, LVS, extraction, the
+rows). Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
+everything that failed is listed in `signoff/pending`.
 
     make          # builds everything from source and runs the main job: the whole circuit
                   # with the sequencer co-simulated, at tt, both speeds, with its figures
-    make test     # what CI runs: pytest, the d_cosim bridge check, then signoff run whole
-                  # (which runs the sequencer's Icarus bench), printing its table
+    make layout   # each block's GDS in build/layout/ (never committed) and its PNG in doc/
+    make test     # what CI runs: pytest, the d_cosim bridge check, then signoff run whole on
+                  # every configuration in signoff/, printing each table and the benches'
+                  # core-seconds against the CI budget
 
 One bench at one corner: `make negres CORNER=ss_cold` (also run, idd, pd, wake, dead,
-endelay, reenable, reg_detect, buf_qual, buf_duty). `make gmid` regenerates the gm/ID tables. A
-missing kit stops make and the benches with the name of what is missing.
+endelay, reenable, reg_detect, buf_qual, buf_duty). `make gmid` regenerates the gm/ID tables.
+`make crossings` and `make rneg-sweep` are the recorded runs outside CI. A missing kit stops
+make and the benches with the name of what is missing.

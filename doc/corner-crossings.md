@@ -4,8 +4,10 @@
 
 Each block's shortest bench was run once at the crossings that the ranges allow, beyond
 the five sign-off corners, by `make crossings` (benches/crossings.toml) on commit 3676975.
-santos_core, santos_bias and santos_reg were simulated extracted; santos_buf was
-simulated on its schematic, because it was not drawn yet. The crossings are listed in the
+santos_core, santos_bias and santos_reg were simulated extracted. santos_buf, drawn and
+resized afterwards, was run again extracted by `signoff sim benches/crossings.toml buf_qual`
+at the same crossings on the tree that README's results name; its rows below are from that
+run. The crossings are listed in the
 following table.
 
 | crossing | process | supply (V) | temperature (C) | resistors, capacitors |
@@ -18,8 +20,10 @@ following table.
 | x_fs | fs | 1.80 | 27 | typical |
 
 The results at the six crossings are summarised below, each as the worst value and the
-crossing where it occurred. Every row held at every crossing, so no block was mended and
-no case was added to the sign-off rows.
+crossing where it occurred. Every row held at every crossing except buf_runts on the drawn
+buffer, which misses at three crossings as it does at four sign-off corners (the short
+first pulse after qualification, listed in signoff/pending with its cause); no other block
+was mended and no case was added to the sign-off rows.
 
 | bench, row | limit | worst value (crossing) | range over the crossings |
 |---|---|---|---|
@@ -31,10 +35,11 @@ no case was added to the sign-off rows.
 | wake, buf_start | <= 20 us | 0.98 us (ss_cold) | 0.19 to 0.98 us |
 | reg_detect, reg_threshold (-40, 27, 125 C) | 0.35 to 0.8 Vpp | 0.406 Vpp (x_ff_hot_rchigh, -40 C) | 0.406 to 0.517 Vpp |
 | reg_detect, 16 mismatch samples at each crossing, 3 sigma | 0.4 to 0.8 Vpp | 0.403 Vpp (ss_cold) | 0.403 to 0.531 Vpp |
-| buf_qual, buf_qualification | 0.1 to 0.2 Vpp | 0.175 Vpp (x_ss_cold_rclow) | 0.139 to 0.175 Vpp |
-| buf_qual, buf_duty_qual | 45 to 55 % | 51.3 % (x_sf) | 48.8 to 51.3 % |
-| buf_qual, buf_xg_load | <= 60 fF | 41.9 fF (x_ff_hot_rchigh) | 28.1 to 41.9 fF |
-| buf_qual, buf_quiet_below and buf_runts | 0 | 0 | 0 |
+| buf_qual, buf_qualification | 0.1 to 0.2 Vpp | 0.184 Vpp (x_ss_cold_rclow) | 0.139 to 0.184 Vpp |
+| buf_qual, buf_duty_qual | 45 to 55 % | 53.4 % (ss_cold) | 49.6 to 53.4 % |
+| buf_qual, buf_xg_load | <= 60 fF | 42.8 fF (x_ff_hot_rchigh) | 31.0 to 42.8 fF |
+| buf_qual, buf_quiet_below | 0 | 0 | 0 |
+| buf_qual, buf_runts | 0 | 1 (ss_cold, x_ff_hot_lowv, x_ss_cold_rclow) | 0 to 1 |
 
 Note that reg_detect feeds ITAIL and ITH from bench sources fitted to santos_bias at tt,
 so its crossings vary only the regulator's own devices. The bias ratio's spread over

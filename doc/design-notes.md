@@ -201,6 +201,46 @@ the last full sign-off run stand in README.md's table.
 - **Wake transient charge on Cin.** B's settling after enable left charge on Cin. Fix: a
   transmission gate holds DP at M while HOLD is high and opens before OUT's hold releases.
 
+- **Qualification swing 40 % higher once drawn.** The first extraction of santos_buf
+  (474 fF of wiring) gave 0.187 to 0.298 Vpp against 0.1 to 0.2 (signoff run
+  signoff/santos_buf.toml; 0.141 to 0.172 on the schematic). Grounded lumps of the
+  extracted net capacitances on the schematic gave the same 0.203 Vpp at tt (scratch
+  decks, not in CI), and split the cause: the inverter's loop gain at 20 MHz was too low
+  to hold the gain at Cc/Cf once A and B carried their wiring, so XG to B fell from 1.31 to
+  1.14 at ss, -40 C, and DP's 33 fF cut alpha from 0.93 to 0.84. Doubling the comparator's
+  stage currents gained only 12 % at ss, -40 C. Fix: inverter units of L = 0.5 um at the
+  same W (33 uA at tt against 16.5, loop gain 4.9 to 8.2 dB at 20 MHz, buf_loop) and
+  Cf of 2.45 um (Cc/Cf = 3.1). Extracted after it: 0.129 to 0.187 Vpp (signoff run
+  signoff/santos_buf.toml); on the schematic alone the same circuit gives 0.091 to
+  0.110 Vpp, so the size is set for the drawn block.
+- **Inverter units moved onto a VSSA tap line (LVS).** With L = 0.5 um the units sit
+  closer; the bank's VSSA tap line at x = 4.73 um, once under a gate, then ran through
+  the B stub of XN1A. LVS reported B merged into VSSA. Fix: the tap line at x = 2.5 um,
+  under the dummy.
+- **The loop-gain bench cut half the inverter on the extracted netlist.** tools/buf_loop.py
+  looked for devices listed drain B, gate A; extraction lists drain and source in either
+  order, so two of the four units kept their gates on A and the loop gain never crossed 1.
+  Fix: gate A with drain or source B, and the count must equal the schematic's.
+- **Short first pulse after qualification (open).** On the extracted block the first
+  CLK_RAW pulse is 12.3 ns at ss, -40 C and 19.0 ns at tt against 20 ns (40 % of the
+  period), and the slow ramp at ss, -40 C gives 33 short low pulses just above the opening
+  (signoff sim buf_qual and buf_duty, all corners, extracted). The old sizing, drawn, showed
+  the same first-pulse runt at tt and ss, -40 C. Cause, read from the internal nodes on the
+  extracted ramp at ss, -40 C (scratch decks, not in CI): from DP crossing DM to OUT's edge
+  takes about 25 ns, half a period (stage 1 about 6 ns, CO's rise to the Schmitt threshold
+  about 11 ns at 1 uA of stage-2 current, the Schmitt inverter about 7 ns), so OUT toggles
+  when DP is already near its other peak and above the new threshold, and the pulse ends
+  after 12 ns. Attempts, each on the extracted netlist at ss, -40 C, tt and ff, 125 C: DP's
+  and DM's couplings to the logic and to S1P and S1M removed (20.8 ns, then a 19.5 ns low
+  pulse); Cb of 3.3 um (9.6 ns), 3.9 um (cycles skipped at ss, -40 C), 4.2 and 5.0 um
+  (every other cycle skipped); stage-1 loads at L = 2 um (an edge in the wake at ff,
+  125 C); both comparator stages at twice the width (5.3 ns); stage 2 at four times and
+  the Schmitt inputs at twice (18.7 ns, steady duty 39 % at tt, an edge in the wake at
+  ff, 125 C); Cb from CO instead of OUT (3 ns at ff, 125 C). The delay through the
+  continuous comparator and the logic is the limit; a regenerative comparator (a latch
+  with its own hysteresis, no loop through the logic) is the fix left open. Listed in
+  signoff/pending (buf_runts, buf_duty_runts).
+
 ### Sequencer (santos_seq)
 - **CLK_OUT unknown after reset while CLK_RAW is high.** The gate latch had no reset and is
   transparent only while CLK_RAW is low; the run bench starts with the analog running and
