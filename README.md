@@ -50,7 +50,7 @@ faults in `tests/faults/`), `doc/` (gm/ID tables, design notes, review table
 
 ## Results
 
-Figures from `signoff run signoff/santos.toml` on the tree of commit {C} (the run inside
+Figures from `signoff run signoff/santos.toml` on the sources of commit 27ce8af (the run inside
 `make test`, which prints the table build/signoff/santos/spec/table.md), 2026-12-24.
 santos_core, santos_bias, santos_reg and santos_buf are simulated from their extracted
 layouts (wiring capacitance, no wire resistance); the sequencer is its RTL, co-simulated.
