@@ -281,5 +281,12 @@ the last full sign-off run stand in README.md's table.
   (signoff sim buf_duty, tt), schematic.
 
 ### Tables and tools
+- **An older Icarus first on PATH broke the co-simulation (review R19).** With /usr/bin
+  first, the distribution's Icarus 12 compiled the sequencer, and ngspice's d_cosim bridge,
+  which carries the Icarus 13 runtime, refused the file ("VVP input file 12.0 can not be
+  run with run time version 13.0"; fresh-clone CI of c3afb51). Fix: mk/seq.mk reads the
+  bridge's runtime version and takes the first iverilog on PATH of that version, with its
+  own vvp. The Icarus bench's log was also read from the wrong folder when BUILD is
+  relative; it is read where it is written.
 - **pfet_01v8_lvt has no model under L = 0.35 um**; the gm/ID generator stopped on it. Fix:
   lengths per device in tools/gmid.py.
