@@ -112,7 +112,7 @@ low the method.
      - Medium
      - Budgets per bench; make test prints each bench's wall time and core-seconds.
      - tools/bench_times.py after every signoff run of make test.
-     - 18,446 core-seconds against 11,000 (signoff run signoff/santos.toml, extracted); listed as r23_ci_time.
+     - 17,387 core-seconds against 11,000, CI 44 min (fresh-clone CI of 96dff2e, extracted); listed as r23_ci_time.
      - Printed; the budget is not met (pending r23_ci_time)
    * - R14
      - The voltage preset in series with Cs left XG 0.26 V above its bias for 15 us.
@@ -154,7 +154,7 @@ low the method.
      - Medium
      - .ci/run makes a virtual environment, first on PATH.
      - CI on a fresh clone with /usr/bin first on PATH.
-     - See README (CI run).
+     - Fresh-clone CI of 96dff2e with /usr/bin first on PATH and an empty HOME passed (44 min); it first failed on an older Icarus standing first (design notes), fixed in mk/seq.mk.
      - Covered
    * - R20
      - The review table was not where the specification puts it.
@@ -182,7 +182,7 @@ low the method.
      - Medium
      - Mismatch decks of 30 s or less; core-seconds printed.
      - tools/bench_times.py in make test.
-     - 18,446 core-seconds for signoff/santos.toml (run 6,375, reenable 3,965, idd 3,706); mismatch decks 17 to 45 s a sample (extracted).
+     - 17,387 core-seconds in all (fresh-clone CI of 96dff2e); run, reenable and idd the largest; mismatch decks 17 to 45 s a sample (extracted).
      - Printed; the budget is not met (pending r23_ci_time)
    * - R24
      - The MIM generator clamps CAV and Cx.

@@ -50,8 +50,10 @@ faults in `tests/faults/`), `doc/` (gm/ID tables, design notes, review table
 
 ## Results
 
-Figures from `signoff run signoff/santos.toml` on the sources of commit 27ce8af (the run inside
-`make test`, which prints the table build/signoff/santos/spec/table.md), 2026-12-24.
+Figures from the CI run of 96dff2e (`bash .ci/run` on a fresh clone, empty HOME, /usr/bin
+first on PATH, 44 min on 8 cores, 2026-12-24): `signoff run signoff/santos.toml` inside
+`make test`, which prints the table build/signoff/santos/spec/table.md; a run of the same
+sources before (27ce8af) gave the same figures.
 santos_core, santos_bias, santos_reg and santos_buf are simulated from their extracted
 layouts (wiring capacitance, no wire resistance); the sequencer is its RTL, co-simulated.
 Model and flow rows wait for their parts.
@@ -90,7 +92,8 @@ qualification is shorter than 40 % of the period at four corners (buf_runts, 1) 
 slow ramp gives short low pulses just above the opening (buf_duty_runts, up to 33 at
 ss_cold); its duty at 1.1 times the qualification swing reaches 55.2 % in one mismatch
 sample of 16 (buf_duty_mismatch); XG's mean after the preset (r14_xg_mean, 25.1 mV against
-10 mV); CI's 18,446 core-seconds against 11,000 (r23_ci_time). The gated CLK_OUT is not
+10 mV); CI's 17,387 core-seconds against 11,000 and 44 min against the aim of
+30 (r23_ci_time). The gated CLK_OUT is not
 affected by the first three: its duty stays inside 47.7 to 51.3 %.
 
 Each drawn block's own configuration (`signoff run signoff/santos_BLOCK.toml`, extracted,
