@@ -88,7 +88,8 @@ at -40 C, 0.394 to 0.410 at 125 C); the regulation threshold 0.427 to 0.458 Vpp 
 sigma 0.81 mV at B.
 
 Not met (in `signoff/pending`, with their causes): the buffer's first CLK_RAW pulse after
-qualification is shorter than 40 % of the period at four corners (buf_runts, 1) and the
+qualification is shorter than 40 % of the period at four corners (buf_runts: one runt at
+each) and the
 slow ramp gives short low pulses just above the opening (buf_duty_runts, up to 33 at
 ss_cold); its duty at 1.1 times the qualification swing reaches 55.2 % in one mismatch
 sample of 16 (buf_duty_mismatch); XG's mean after the preset (r14_xg_mean, 25.1 mV against

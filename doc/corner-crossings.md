@@ -6,7 +6,7 @@ Each block's shortest bench was run once at the crossings that the ranges allow,
 the five sign-off corners, by `make crossings` (benches/crossings.toml) on commit 3676975.
 santos_core, santos_bias and santos_reg were simulated extracted. santos_buf, drawn and
 resized afterwards, was run again extracted by `signoff sim benches/crossings.toml buf_qual`
-at the same crossings on the tree that README's results name; its rows below are from that
+at the same crossings on the sources of 27ce8af (extracted); its rows below are from that
 run. The crossings are listed in the
 following table.
 
