@@ -216,7 +216,9 @@ the last full sign-off run stand in README.md's table.
 - **Inverter units moved onto a VSSA tap line (LVS).** With L = 0.5 um the units sit
   closer; the bank's VSSA tap line at x = 4.73 um, once under a gate, then ran through
   the B stub of XN1A. LVS reported B merged into VSSA. Fix: the tap line at x = 2.5 um,
-  under the dummy.
+  under the dummy. Shrinking Cf to 2.45 um also pulled XCF's bottom plate off the end
+  of B's riser (LVS: B open, then the plate on no net). Fix: XCF's centre 0.275 um higher,
+  so its plate ends where the riser starts, as before.
 - **The loop-gain bench cut half the inverter on the extracted netlist.** tools/buf_loop.py
   looked for devices listed drain B, gate A; extraction lists drain and source in either
   order, so two of the four units kept their gates on A and the loop gain never crossed 1.
