@@ -4,9 +4,9 @@
 * EN was low for about 50 us; the crystal decays with 2 Ls/Rs = 315 us, so XG still
 * swings about 0.47 Vpp around 0 V. The preset is the motional current through the
 * operating point as in run.sp, here with the analog off (0.2835 mA for 0.47 Vpp).
-* WAKE comes 12 to 26 us after EN; READY 13 us later, so 44 us leaves more than 50
-* gated cycles.
-.param vdd=1.8 fast=0 ipre=0.2835m t_en=1u t_stop=44u
+* WAKE comes 12 to 26 us after EN and READY 13 us later; the run stops t_tail
+* after READY (80 gated cycles), and t_stop only caps a run whose READY never comes.
+.param vdd=1.8 fast=0 ipre=0.2835m t_en=1u t_tail=4u t_stop=44u
 
 .include ../ip/santos_xo.spice
 .include seq_ams.spice
@@ -24,6 +24,14 @@ XSEQ vddd 0 clk_raw en fast wake clk_out ready boost hold santos_seq_ams
 CLCLK clk_out 0 50f
 CLRDY ready 0 10f
 
+* DONE marks the end of the run.
+.model rdy_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p)
+ARDY [%vd ready 0] [d_ready] rdy_in
+.model end_dly d_buffer (rise_delay={t_tail} fall_delay=1n input_load=0)
+AEND d_ready d_done end_dly
+.model end_out dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
+AEOUT [d_done] [done] end_out
+
 CP xg 0 5p
 CPIN xg 0 1p
 CS xg xm1 10f
@@ -34,7 +42,8 @@ IPRE xm1 xm2 pwl(0 {ipre} 0.1n 0)
 .option method=trap
 .tran 0.5n {t_stop} 0 0.5n
 .control
-save xg clk_raw clk_out ready en wake
+save xg clk_raw clk_out ready en wake done
+stop when v(done) > 0.8
 run
 wrdata reenable.txt v(xg) v(clk_raw) v(clk_out) v(ready) v(en) v(wake)
 .endc

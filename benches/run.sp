@@ -4,9 +4,12 @@
 * The motional current is preset: IPRE, across Ls, carries ipre through the
 * operating point, so the bias settles with XG on its DC level, and falls with a
 * 0.1 ns edge at t = 0, leaving ipre in the motional arm. 0.542 mA a Vpp at XG.
-* The wake timer's capacitor starts at 0.35 V, under its trip point at every
-* corner, so WAKE resets the sequencer first.
-.param vdd=1.8 fast=0 ipre=0.2167m t_drop=34u t_stop=34.6u
+* The wake timer's capacitor starts at 0.5 V, under its inverter's trip point at
+* every corner (0.589 V at ss, -40 C to 0.789 V at ff, 125 C, from a DC sweep of
+* MW1P/MW1N), so WAKE resets the sequencer first and rises some microseconds later.
+* EN falls t_gate after READY (150 gated cycles), and the run stops t_tail after
+* that; t_stop only caps a run whose READY never comes.
+.param vdd=1.8 fast=0 ipre=0.2167m t_gate=7.5u t_tail=0.6u t_stop=34.6u
 
 .include ../ip/santos_xo.spice
 .include seq_ams.spice
@@ -34,24 +37,29 @@ RS    xm2  0    40
 IPRE  xm1  xm2  pwl(0 {ipre} 0.1n 0)
 
 *---- EN from an MCU flip-flop ----
-* The drop request at t_drop is clocked by CLK_RAW, so EN falls 0.3 ns after a
-* CLK_RAW rising edge, while CLK_RAW is high; out through an hd buffer's 1 kohm.
-VREQ  req_s  0  pwl(0 {vdd} {t_drop} {vdd} {t_drop+0.2n} 0)
+* The MCU requests the stop t_gate after READY; the request is clocked by
+* CLK_RAW, so EN falls 0.3 ns after a CLK_RAW rising edge, while CLK_RAW is high;
+* out through an hd buffer's 1 kohm. DONE marks the end of the run.
 VLO   lo_s   0  0
 .model en_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p)
-AENIN  [%vd clk_raw 0 %vd req_s 0 %vd lo_s 0] [d_clk d_req d_lo] en_in
+AENIN  [%vd clk_raw 0 %vd ready 0 %vd lo_s 0] [d_clk d_ready d_lo] en_in
+.model req_dly d_inverter (rise_delay=1n fall_delay={t_gate} input_load=0)
+AREQ   d_ready d_req req_dly
+.model end_dly d_buffer (rise_delay={t_gate+t_tail} fall_delay=1n input_load=0)
+AEND   d_ready d_done end_dly
 .model en_ff d_dff (clk_delay=300p set_delay=300p reset_delay=300p ic=1)
 AENFF  d_req d_clk d_lo d_lo d_en d_enb en_ff
 .model en_out dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
-AENOUT  [d_en] [en_d] en_out
+AENOUT  [d_en d_done] [en_d done] en_out
 REN    en_d  en  1k
 
-.ic v(xdut.xbias.cw)=0.35 v(xdut.xbias.gsw)={(1-fast)*vdd}
+.ic v(xdut.xbias.cw)=0.5 v(xdut.xbias.gsw)={(1-fast)*vdd}
 .option method=trap
 .tran 0.5n {t_stop} 0 0.5n
 
 .control
-save xg clk_raw clk_out ready en wake xdut.ena
+save xg clk_raw clk_out ready en wake xdut.ena done
+stop when v(done) > 0.8
 run
 wrdata run.txt v(xg) v(clk_raw) v(clk_out) v(ready) v(en) v(xdut.ena) v(wake)
 .endc

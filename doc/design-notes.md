@@ -239,9 +239,22 @@ the last full sign-off run stand in README.md's table.
   125 C); both comparator stages at twice the width (5.3 ns); stage 2 at four times and
   the Schmitt inputs at twice (18.7 ns, steady duty 39 % at tt, an edge in the wake at
   ff, 125 C); Cb from CO instead of OUT (3 ns at ff, 125 C). The delay through the
-  continuous comparator and the logic is the limit; a regenerative comparator (a latch
-  with its own hysteresis, no loop through the logic) is the fix left open. Listed in
-  signoff/pending (buf_runts, buf_duty_runts).
+  continuous comparator and the logic is the limit. Attempt 8, a regenerative comparator
+  on the schematic with lumped loads estimated from the extracted block (the old design
+  with the same loads gave 0.172 Vpp and 2 runts at ss, -40 C against 0.184 Vpp and 1
+  extracted): an lvt pair into diode and cross-coupled loads (feedback ratio 2), a
+  symmetric mirror output stage, RB's window kept. buf_runts 0 at every corner, but the
+  slow ramp kept 1 or 2 runts at ff, 125 C, ss, 125 C and ff, -40 C, one of 16 mismatch
+  samples gave 55.8 % and one no cycle at 1.1 x, and the latch drew about 10 uA more
+  (scratch configuration, signoff sim buf_qual and buf_duty at five corners, buf_mismatch
+  16 samples at tt; not drawn). Causes met on the way: the parked side of a latch must slew
+  about a threshold before regeneration starts (27 ns at ss, -40 C with wide loads; 11 to
+  13 ns with 0.42/1 um loads and six tail units); a single-ended output stage's unequal
+  rise and fall currents gave a 19.6 ns first pulse at ff, 125 C; with the latch alone
+  setting the window (feedback ratio 6) the first decision on the slow ramp is nearly
+  metastable (under 0.1 mV past the threshold) and a few mV of window asymmetry still cut
+  one pulse. Read as the limit of any comparator whose hysteresis decides the first edge
+  on a 0.125 % a cycle ramp. Listed in signoff/pending (buf_runts, buf_duty_runts).
 
 ### Sequencer (santos_seq)
 - **CLK_OUT unknown after reset while CLK_RAW is high.** The gate latch had no reset and is
@@ -266,7 +279,10 @@ the last full sign-off run stand in README.md's table.
   not 0.4: 172 V (run), 225 V for 0.47 Vpp with the analog off (reenable).
 - **WAKE too early for the run bench's start.** With the wake timer's capacitor preset to
   0.6 V, WAKE could start above its trip point at some corner and leave the sequencer
-  unreset; 0.35 V with EN dropping at 34 us (READY at 25 us at ss_hot).
+  unreset; 0.35 V with EN dropping at 34 us (READY at 25 us at ss_hot). Now 0.5 V, under
+  the trip point of the timer's inverter at every corner (0.589 V at ss, -40 C to 0.789 V at
+  ff, 125 C, from a DC sweep of MW1P/MW1N at each corner, scratch deck, not in CI), with EN
+  dropping 7.5 us after READY and the run stopping 0.6 us later (review R23).
 - Measurement module: the envelope's running mean leaked a frequency offset into the swing,
   its mean was not exact, and repeated time points (wrdata's 9 digits) turned off the peak
   refinement; each fixed and covered by a test in tests/test_measure.py.
