@@ -42,7 +42,7 @@ low the method.
      - High
      - Attenuator CC (alpha 0.7), NMOS pair K = 8, source capacitor CS.
      - reg_detect at -40, 27, 125 C (row reg_threshold); santos_reg's own row reg_threshold_block at five corners, extracted.
-     - Threshold 0.419 to 0.500 Vpp at tt over temperature; 0.416 to 0.510 Vpp over the five corners; slope 1.45 to 1.59 (extracted).
+     - Threshold 0.416 to 0.496 Vpp at tt over temperature; 0.416 to 0.510 Vpp over the five corners; slope 1.45 to 1.59 (extracted).
      - Covered on transistors; the model's law waits for the model
    * - R4
      - Threshold taken before averaging rectifies M5's pulses.
@@ -112,8 +112,8 @@ low the method.
      - Medium
      - Budgets per bench; make test prints each bench's wall time and core-seconds.
      - tools/bench_times.py after every signoff run of make test.
-     - 17,387 core-seconds against 11,000, CI 44 min (fresh-clone CI of 96dff2e, extracted); listed as r23_ci_time.
-     - Printed; the budget is not met (pending r23_ci_time)
+     - 10,674 core-seconds against 11,000, make test 1,443 s, CI 25 min (fresh-clone CI of 94f75f8, extracted).
+     - Covered
    * - R14
      - The voltage preset in series with Cs left XG 0.26 V above its bias for 15 us.
      - Medium
@@ -147,14 +147,14 @@ low the method.
      - Medium
      - Loop gain from a loop break at the inverter's gates (tools/buf_loop.py).
      - Row buf_loop_margin (>= 60 degrees) at every corner.
-     - Phase margin 111 to 121 degrees, loop gain at 20 MHz 4.9 to 8.2 dB (extracted).
+     - Phase margin 110 to 121 degrees, loop gain at 20 MHz 4.9 to 8.2 dB (extracted).
      - Covered
    * - R19
      - CI stops where python3 is externally managed.
      - Medium
      - .ci/run makes a virtual environment, first on PATH.
      - CI on a fresh clone with /usr/bin first on PATH.
-     - Fresh-clone CI of 96dff2e with /usr/bin first on PATH and an empty HOME passed (44 min); it first failed on an older Icarus standing first (design notes), fixed in mk/seq.mk.
+     - Fresh-clone CI of 94f75f8 with /usr/bin first on PATH and an empty HOME passed (25 min); an earlier one (c3afb51) failed on an older Icarus standing first (design notes), fixed in mk/seq.mk.
      - Covered
    * - R20
      - The review table was not where the specification puts it.
@@ -175,15 +175,15 @@ low the method.
      - High
      - AC-coupled comparator input about B's own mean; 3/1 um input units.
      - Rows buf_offset_sigma (<= 4 mV), buf_qual_mismatch, buf_duty_mismatch (16 samples, tt).
-     - Offset sigma 0.81 mV; qualification 0.134 to 0.148 Vpp; duty at 1.1 x 48.1 to 55.2 %, one sample over 55 % (extracted).
+     - Offset sigma 0.83 mV; qualification 0.134 to 0.148 Vpp; duty at 1.1 x 48.1 to 55.3 %, one sample over 55 % (extracted).
      - Offset covered; duty at 1.1 x open on the extracted buffer (pending buf_duty_mismatch)
    * - R23
      - CI time after the drawn circuit and the model is 1.5 to 3 times the aim.
      - Medium
-     - Mismatch decks of 30 s or less; core-seconds printed.
+     - Mismatch decks of 30 s or less; ngspice's default reltol of 1e-3 (the run bench's figures within 0.1 % of duty and 0.3 % of swing of 1e-4 at tt); run and reenable end a fixed time after READY (run: WAKE's timer preset nearer its trip point, EN falls 7.5 us after READY); idd and reenable lead the project's rows, since signoff starts runs in row order.
      - tools/bench_times.py in make test.
-     - 17,387 core-seconds in all (fresh-clone CI of 96dff2e); run, reenable and idd the largest; mismatch decks 17 to 45 s a sample (extracted).
-     - Printed; the budget is not met (pending r23_ci_time)
+     - 10,674 core-seconds in all against 11,000 (17,387 before), make test 1,443 s, CI 25 min (fresh-clone CI of 94f75f8); run 3,395, idd 2,029, reenable 1,759 the largest; mismatch samples up to 28 s (reg_detect) and 40 s (buf_mismatch, over the 30 s asked) (extracted). The model's benches (3,500 in the plan) do not fit in the 3 % left.
+     - Met; the model's share is open
    * - R24
      - The MIM generator clamps CAV and Cx.
      - Medium
@@ -203,7 +203,7 @@ low the method.
      - High
      - Fewer, larger mirrors in moderate inversion; one mirror after the subtraction.
      - Rows bias_r_mismatch (three temperatures) and reg_threshold_mismatch (16 samples, tt).
-     - sigma(r) 1.0 % at 27 C, 1.8 % at -40 C, 0.6 % at 125 C; threshold 0.427 to 0.458 Vpp at 3 sigma (extracted).
+     - sigma(r) 1.0 % at 27 C, 1.8 % at -40 C, 0.6 % at 125 C; threshold 0.424 to 0.455 Vpp at 3 sigma (extracted).
      - Covered; r per model sample is open
    * - S1
      - Re-enable while the crystal rings counts edges of a wrong bias.
@@ -217,7 +217,7 @@ low the method.
      - Medium
      - Thresholds symmetric about the stage's own mean; duty at 1.1 x the qualification swing.
      - Rows buf_duty_qual, buf_duty_mismatch.
-     - 50.1 to 53.4 % over the corners; 48.1 to 55.2 % over 16 mismatch samples at tt (extracted).
+     - 50.1 to 53.4 % over the corners; 48.1 to 55.3 % over 16 mismatch samples at tt (extracted).
      - Corners covered; mismatch open (pending buf_duty_mismatch)
    * - S3
      - EN falling near a CLK_RAW edge.

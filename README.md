@@ -50,10 +50,10 @@ faults in `tests/faults/`), `doc/` (gm/ID tables, design notes, review table
 
 ## Results
 
-Figures from the CI run of 96dff2e (`bash .ci/run` on a fresh clone, empty HOME, /usr/bin
-first on PATH, 44 min on 8 cores, 2026-12-24): `signoff run signoff/santos.toml` inside
+Figures from the CI run of 94f75f8 (`bash .ci/run` on a fresh clone, empty HOME, /usr/bin
+first on PATH, 25 min on 8 cores, 2026-12-25): `signoff run signoff/santos.toml` inside
 `make test`, which prints the table build/signoff/santos/spec/table.md; a run of the same
-sources before (27ce8af) gave the same figures.
+sources before (2882669) gave the same figures.
 santos_core, santos_bias, santos_reg and santos_buf are simulated from their extracted
 layouts (wiring capacitance, no wire resistance); the sequencer is its RTL, co-simulated.
 Model and flow rows wait for their parts.
@@ -62,10 +62,10 @@ Model and flow rows wait for their parts.
 |---|---|---|---|---|
 | rneg_normal | >= 120 ohm | 160.9 (ss_cold); 160.9 to 190.7 | extracted | negres, every corner |
 | rneg_fast | >= 160 ohm | 198.0 (ff_cold); 198.0 to 214.3 | extracted | negres, every corner |
-| osc_tt | >= 100 | 242 gated cycles (tt, normal) | extracted | run, tt, both speeds |
-| osc | >= 100 | 174 (ss_hot); 174 to 269 | extracted | run, every corner, both speeds |
-| duty | 45 to 55 % | 47.7 (ss_hot, fast); 47.7 to 51.3 | extracted | run, every corner, both speeds |
-| idd_run | <= 300 uA | 158.8 uA at the regulated 0.464 Vpp | extracted | idd (tools/idd.py), tt |
+| osc_tt | >= 100 | 152 gated cycles (tt, both speeds; EN falls 7.5 us after READY) | extracted | run, tt, both speeds |
+| osc | >= 100 | 152 at every corner | extracted | run, every corner, both speeds |
+| duty | 45 to 55 % | 47.7 (ff_cold, fast); 47.7 to 51.3 | extracted | run, every corner, both speeds |
+| idd_run | <= 300 uA | 158.1 uA at the regulated 0.464 Vpp | extracted | idd (tools/idd.py), tt |
 | ipd | <= 1000 nA | 4.70 nA (ff_hot); 3.80 to 4.70 | extracted | pd, 125 C, 1.98 V |
 | buf_start | <= 20 us | 0.98 us (ss_cold) | extracted | wake, every corner |
 | bias_start | <= 20 us | 5.19 us (ss_hot) | extracted | wake, every corner |
@@ -74,28 +74,31 @@ Model and flow rows wait for their parts.
 | flow_route, slack_* | | not built | flow | pending |
 
 The project's own rows (same run, extracted): a dead crystal leaves READY and CLK_OUT low;
-EN delay 315 ns at ff_cold (>= 200); duty 47.9 % (ss_hot) from the first gated cycle after
+EN delay 315 ns at ff_cold (>= 200); duty 48.0 % (ss_hot) from the first gated cycle after
 re-enabling with the crystal still ringing; the regulated swing on transistors 0.463 to
 0.623 Vpp (R15); the buffer's first edge at 0.130 to 0.184 Vpp, no edge below it, its duty
-at 1.1 times that swing 50.1 to 53.4 %, at 0.2 and 0.8 Vpp 46.7 to 53.8 %, 32 to 42 fF on
-XG, phase margin of its linear stage 111 to 121 degrees (R18); regulation starting at 0.419
-to 0.500 Vpp (tt, -40 to 125 C).
+at 1.1 times that swing 50.1 to 53.4 %, at 0.2 and 0.8 Vpp 46.6 to 53.8 %, 32 to 42 fF on
+XG, phase margin of its linear stage 110 to 121 degrees (R18); regulation starting at 0.416
+to 0.496 Vpp (tt, -40 to 125 C).
 
 Mismatch (16 samples at tt, fixed seeds, extracted): Rneg 177.3 to 186.1 ohm (normal),
 212.2 to 215.2 ohm (fast); r = ITH/ITAIL 0.473 to 0.502 at 27 C at 3 sigma (0.586 to 0.651
-at -40 C, 0.394 to 0.410 at 125 C); the regulation threshold 0.427 to 0.458 Vpp at
+at -40 C, 0.394 to 0.410 at 125 C); the regulation threshold 0.424 to 0.455 Vpp at
 3 sigma; the buffer's qualification swing 0.134 to 0.148 Vpp, its comparator's centre
-sigma 0.81 mV at B.
+sigma 0.83 mV at B.
 
 Not met (in `signoff/pending`, with their causes): the buffer's first CLK_RAW pulse after
 qualification is shorter than 40 % of the period at four corners (buf_runts: one runt at
-each) and the
-slow ramp gives short low pulses just above the opening (buf_duty_runts, up to 33 at
-ss_cold); its duty at 1.1 times the qualification swing reaches 55.2 % in one mismatch
-sample of 16 (buf_duty_mismatch); XG's mean after the preset (r14_xg_mean, 25.1 mV against
-10 mV); CI's 17,387 core-seconds against 11,000 and 44 min against the aim of
-30 (r23_ci_time). The gated CLK_OUT is not
-affected by the first three: its duty stays inside 47.7 to 51.3 %.
+each), the slow ramp gives short low pulses just above the opening (buf_duty_runts, up to
+33 at ss_cold), and its duty at 1.1 times the qualification swing reaches 55.3 % in one
+mismatch sample of 16 (buf_duty_mismatch); XG's mean after the preset (r14_xg_mean, 25.1 mV
+against 10 mV). The gated CLK_OUT is not affected by the first three: its duty stays inside
+47.7 to 51.3 %. Nine attempts on the buffer are recorded in doc/design-notes.md; the ninth
+(a slicer, an amplitude detector and a latch that passes only whole pulses) meets every
+buffer row on its schematic and is not drawn yet.
+
+CI time: `make test` 1,443 s and 10,674 core-seconds against the plan's 11,000 (the same
+run; tools/bench_times.py prints each bench's wall time and core-seconds).
 
 Each drawn block's own configuration (`signoff run signoff/santos_BLOCK.toml`, extracted,
 five corners; the block fed from bench sources through real impedances):

@@ -121,8 +121,9 @@ the last full sign-off run stand in README.md's table.
 - **Noise filter only 4x faster than the RC node, kept for now.** The plan asks for the
   MD/MS filter (0.15 us) to be at least 10x faster than tau_RC; the averaging node is
   0.6 us (CAV 4 pF on a 6.6 uS diode), kept short for the loop's stability margin and to
-  hold CAV's area. The whole-circuit runs regulate with no sign of squegging over 34 us,
-  which is far shorter than the loop's settling; the model's loop_settles row will judge it.
+  hold CAV's area. The whole-circuit runs regulate with no sign of squegging over their
+  24 to 28 us (run) and 31 to 44 us (reenable), far shorter than the loop's settling; the
+  model's loop_settles row will judge it.
 - **Known coupling, kept for now:** M4's gate sits on the IREF node; when IDET takes all of
   IREF (swing far above regulation) the node falls, the tail leaves saturation and mean I5
   stops rising (reg_detect: flat at 0.69 uA above 0.74 Vpp). The core is off there anyway.
@@ -254,7 +255,26 @@ the last full sign-off run stand in README.md's table.
   setting the window (feedback ratio 6) the first decision on the slow ramp is nearly
   metastable (under 0.1 mV past the threshold) and a few mV of window asymmetry still cut
   one pulse. Read as the limit of any comparator whose hysteresis decides the first edge
-  on a 0.125 % a cycle ramp. Listed in signoff/pending (buf_runts, buf_duty_runts).
+  on a 0.125 % a cycle ramp. Attempt 9 takes the first edge away from the comparator: a
+  self-biased slicer on B (S1 against its own replica through Cin, no hysteresis loop)
+  makes the clock; an amplitude detector on B (a matched stage sitting a divider's step
+  below the replica's trip point, pulses on each peak discharging a 0.2 pF node, a Schmitt
+  inverter) raises QUAL; a latch takes QUAL only while both slicer taps are low, so every
+  CLK_RAW pulse is a whole slicer pulse. On the schematic with lumped loads it meets every
+  buffer row at the five corners: qualification 0.110 (ff, -40 C) to 0.174 Vpp (ss,
+  -40 C), 0 runts on the ramp and on the slow ramp, duty 50.7 to 54.0 %, and with 16
+  samples at tt qualification 0.123 to 0.145 Vpp, duty at 1.1 x 50.8 to 52.7 %, offset
+  2.5 mV sigma; about 5 uA less than today (scratch configuration; signoff sim buf_qual,
+  buf_duty, buf_mismatch, buf_offset, buf_loop). Failures met on the way: a detector stage
+  too weak for its load qualified at 0.245 Vpp (a small high-trip inverter after it); with
+  no swing the slicer idles at its trip point, the logic sat at mid-rail and an isolated
+  toggle flipped the latch in the wake (a Schmitt third stage, and the latch cleared while
+  the detector node is recharged); the detector's node ripple toggled QUAL every cycle at
+  ff, 125 C (0.2 pF, a weaker recharge); the slicer and detector on VA fed back into B
+  through the rail (they moved to VD). Not drawn yet: its qualification at ff, -40 C has
+  10 % margin and its duty sits high at ss, -40 C, both to be read again extracted. The
+  schematic is kept outside the repository until it is drawn, since the committed block
+  is the drawn one. Listed in signoff/pending (buf_runts, buf_duty_runts).
 
 ### Sequencer (santos_seq)
 - **CLK_OUT unknown after reset while CLK_RAW is high.** The gate latch had no reset and is
