@@ -64,7 +64,7 @@ low the method.
      - A Schmitt comparator after the linear stage; quiet below 0.1 to 0.2 Vpp.
      - buf_qual (rows buf_qualification, buf_quiet_below, buf_runts); the whole-circuit run.
      - Qualification 0.130 to 0.184 Vpp over the corners, no edge below (extracted); a short first pulse at four corners and up to 33 short pulses on the slow ramp at ss_cold (rows buf_runts, buf_duty_runts, extracted).
-     - Open on the extracted buffer (pending buf_runts, buf_duty_runts); the sequencer inside the ramp is open (r6_seq_ramp)
+     - Open on the extracted buffer (pending buf_runts, buf_duty_runts): a slicer with an amplitude detector and a whole-pulse latch meets them on its schematic (design notes, attempt 9), not drawn yet; the sequencer inside the ramp is open (r6_seq_ramp)
    * - R7
      - BOOST falls on the gate's edge and steps XG's DC.
      - Medium
@@ -113,7 +113,7 @@ low the method.
      - Budgets per bench; make test prints each bench's wall time and core-seconds.
      - tools/bench_times.py after every signoff run of make test.
      - 10,674 core-seconds against 11,000, make test 1,443 s, CI 25 min (fresh-clone CI of 94f75f8, extracted).
-     - Covered
+     - Met with 3 % of the budget left; the model's share is open (R23)
    * - R14
      - The voltage preset in series with Cs left XG 0.26 V above its bias for 15 us.
      - Medium

@@ -265,7 +265,10 @@ the last full sign-off run stand in README.md's table.
   -40 C), 0 runts on the ramp and on the slow ramp, duty 50.7 to 54.0 %, and with 16
   samples at tt qualification 0.123 to 0.145 Vpp, duty at 1.1 x 50.8 to 52.7 %, offset
   2.5 mV sigma; about 5 uA less than today (scratch configuration; signoff sim buf_qual,
-  buf_duty, buf_mismatch, buf_offset, buf_loop). Failures met on the way: a detector stage
+  buf_duty, buf_mismatch, buf_offset, buf_loop). In the whole circuit with the other three
+  blocks extracted (scratch configuration, signoff sim at tt, normal speed): run 152 gated
+  cycles, no runt, duty 51.6 %; reenable 51.5 %; idd 149.2 uA at 0.464 Vpp; buf_start
+  0.58 us (0.88 us at ss, -40 C). Failures met on the way: a detector stage
   too weak for its load qualified at 0.245 Vpp (a small high-trip inverter after it); with
   no swing the slicer idles at its trip point, the logic sat at mid-rail and an isolated
   toggle flipped the latch in the wake (a Schmitt third stage, and the latch cleared while
