@@ -5,7 +5,7 @@
 * swings about 0.47 Vpp around 0 V. The preset is the motional current through the
 * operating point as in run.sp, here with the analog off (0.2835 mA for 0.47 Vpp).
 * WAKE comes 12 to 26 us after EN and READY 13 us later; the run stops t_tail
-* after READY (80 gated cycles), and t_stop only caps a run whose READY never comes.
+* after READY (about 80 gated cycles); t_stop only caps a run whose READY never comes.
 .param vdd=1.8 fast=0 ipre=0.2835m t_en=1u t_tail=4u t_stop=44u
 
 .include ../ip/santos_xo.spice

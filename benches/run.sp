@@ -7,7 +7,7 @@
 * The wake timer's capacitor starts at 0.5 V, under its inverter's trip point at
 * every corner (0.589 V at ss, -40 C to 0.789 V at ff, 125 C, from a DC sweep of
 * MW1P/MW1N), so WAKE resets the sequencer first and rises some microseconds later.
-* EN falls t_gate after READY (150 gated cycles), and the run stops t_tail after
+* EN falls t_gate after READY (about 150 gated cycles), and the run stops t_tail after
 * that; t_stop only caps a run whose READY never comes.
 .param vdd=1.8 fast=0 ipre=0.2167m t_gate=7.5u t_tail=0.6u t_stop=34.6u
 

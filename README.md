@@ -127,7 +127,7 @@ everything that failed is listed in `signoff/pending`.
     make layout   # each block's GDS in build/layout/ (never committed) and its PNG in doc/
     make test     # what CI runs: pytest, the d_cosim bridge check, then signoff run whole on
                   # every configuration in signoff/, printing each table and the benches'
-                  # core-seconds against the CI budget
+                  # wall time and core-seconds against the CI budget
 
 One bench at one corner: `make negres CORNER=ss_cold` (also run, idd, pd, wake, dead,
 endelay, reenable, reg_detect, buf_qual, buf_duty). `make gmid` regenerates the gm/ID tables.
