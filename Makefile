@@ -10,15 +10,29 @@ SIGNOFF  ?= signoff
 CONFIG   := signoff/santos.toml
 CORNER   ?= tt
 BUILD    ?= build
-BENCHES  := negres run idd pd wake dead endelay reenable reg_detect buf_qual buf_duty
+BENCHES  := negres run idd pd wake dead endelay reenable reg_detect buf_qual buf_duty seq_ramp
+MODEL_BENCHES := startup regulate agree
 
 LAYOUT_CELLS := $(patsubst layout/%.tcl,%,$(wildcard layout/santos_*.tcl))
 MAGICRC   = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all test kit gmid pytest pending layout rneg-sweep crossings $(BENCHES)
+# The distribution's python3 may be externally managed, so the packages the project
+# imports go into a virtual environment, made on first use and first on every recipe's PATH.
+VENV      ?= $(CURDIR)/.venv
+BASE_PATH := $(PATH)
+export PATH := $(VENV)/bin:$(PATH)
 
-all: kit seq
+.PHONY: all test kit gmid pytest venv pending layout rneg-sweep crossings plots $(BENCHES) $(MODEL_BENCHES)
+
+all: kit seq $(LAYOUT_CELLS:%=build/layout/%.gds) venv
 	$(SIGNOFF) sim $(CONFIG) run --corner tt
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed:
+	PATH="$(BASE_PATH)" python3 -m venv --clear $(VENV)
+	$(VENV)/bin/python3 -m pip install -q --disable-pip-version-check pytest numpy matplotlib
+	touch $@
 
 # A missing kit stops every target that simulates, with the name of what is missing.
 kit:
@@ -29,10 +43,14 @@ kit:
 gmid: kit
 	$(PYTHON) tools/gmid.py doc/gmid/gmid_tt.csv
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 $(BENCHES): kit seq layout
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+# The model's benches take their parameters from the drawn blocks' simulations.
+$(MODEL_BENCHES): kit layout venv model
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # Each block's Magic script places the kit's generators and draws its wires; the PNG
@@ -61,16 +79,25 @@ crossings: kit seq layout
 	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) | tee build/crossings/$$bench.log || exit 1; \
 	done
 
+# The datasheet's curves (doc/*.png) from a whole signoff run of signoff/santos.toml and
+# from make rneg-sweep; LABEL names the run on every plot.
+RUN   ?= build/signoff/santos
+SWEEP ?= build/signoff/crossings.sim.rneg_sweep
+LABEL ?= run of $(shell git rev-parse --short HEAD 2>/dev/null)
+
+plots: venv
+	$(PYTHON) tools/datasheet_plots.py $(RUN) $(SWEEP) "$(LABEL)" doc
+
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
 # Every configuration in signoff/ is run whole: the models configuration with the
-# whole circuit, and one analog configuration a drawn block. Core-second budgets are
-# from the CI plan: 11,000 for make test in all.
+# whole circuit, and one analog configuration a drawn block. Core-second budget:
+# 14,000 in all (architecture section 8), of which the 10 MHz range's 1,200 is not in yet.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: kit seq layout pytest seq-cosim
+test: kit seq layout venv model pytest seq-cosim
 	@rc=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  $(SIGNOFF) run $$config || rc=1; \
@@ -78,7 +105,7 @@ test: kit seq layout pytest seq-cosim
 	  cat build/signoff/$$name/spec/table.md || rc=1; \
 	done; \
 	echo "== wall time and core-seconds of each bench (review R13, R23)"; \
-	$(PYTHON) tools/bench_times.py 11000 $(CONFIGS:signoff/%.toml=build/signoff/%) || rc=1; \
+	$(PYTHON) tools/bench_times.py 14000 $(CONFIGS:signoff/%.toml=build/signoff/%) || rc=1; \
 	$(MAKE) --no-print-directory pending; exit $$rc
 
 -include mk/*.mk

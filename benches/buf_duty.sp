@@ -15,8 +15,12 @@ buf_duty: santos_buf CLK_RAW duty against the XG swing (0.2 to 0.8 Vpp) and a sl
 .param fxg=20e6 vxdc=1.1 rsrc=1k csrc=6p
 .param hxg={1/sqrt(1+(6.283185307*fxg*rsrc*csrc)**2)}
 .param ass=0.2 ten=0.1e-6 t0=2e-6 tau_s=0.25e-6
-* kslow = 1: the slow ramp, a0 x exp((t - t1)/tau_q) from t1 = 1 us (0.12 to 0.25 Vpp in 29 us)
-.param kslow=0 t1=1e-6 a0=0.12 tau_q=40e-6
+* kslow = 1: the slow ramp, a0 x exp((t - t1)/tau_q) from t1 = 1 us to a1 at t_slow. a1 is
+* 1.25 x the highest opening (0.187 Vpp, ss_cold, extracted). a0 stays 0.12 Vpp: the sine
+* starts at once, so a ramp started at 0.125 Vpp toggled the buffer in its first cycles at
+* ff_cold and missed the opening there (0.128 Vpp) and its runt.
+.param kslow=0 t1=1e-6 a0=0.12 a1=0.235 tau_q=40e-6
+.csparam t_slow={t1+tau_q*ln(a1/a0)}
 
 VDD vdd 0 {vdd}
 * ENA from santos_bias: a real 2 ns edge behind 10 kohm
@@ -44,7 +48,7 @@ foreach sw 200 300 400 550 800
   wrdata duty$sw v(clk_raw) v(xg)
 end
 
-* ---------- slow ramp: 0.12 to 0.25 Vpp over 560 cycles (0.125 % a cycle) ----------
+* ---------- slow ramp: 0.12 to 0.235 Vpp over 538 cycles (0.125 % a cycle) ----------
 * The crystal's own growth near the gate opening is slower still (about 0.05 % a cycle);
 * a slow ramp walks the swing through the gate opening in fine steps, where a slow
 * comparator would chatter. Figures: runts_slow over the whole run; slow_first_vpp, XG's
@@ -53,7 +57,7 @@ end
 * at the last of them (0 if none).
 alterparam kslow = 1
 reset
-tran 0.1n 30u 0 0.2n
+tran 0.1n $&t_slow 0 0.2n
 wrdata slow.txt v(clk_raw) v(xg)
 .endc
 .end

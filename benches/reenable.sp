@@ -6,6 +6,8 @@
 * operating point as in run.sp, here with the analog off (0.2835 mA for 0.47 Vpp).
 * WAKE comes 12 to 26 us after EN and READY 13 us later; the run stops t_tail
 * after READY (about 80 gated cycles); t_stop only caps a run whose READY never comes.
+* Figures of the running circuit come after READY, over 10 us after WAKE; only
+* xg_vpp_at_enable is read earlier, on the ringing crystal with the analog still off.
 .param vdd=1.8 fast=0 ipre=0.2835m t_en=1u t_tail=4u t_stop=44u
 
 .include ../ip/santos_xo.spice
@@ -24,7 +26,7 @@ XSEQ vddd 0 clk_raw en fast wake clk_out ready boost hold santos_seq_ams
 CLCLK clk_out 0 50f
 CLRDY ready 0 10f
 
-* DONE marks the end of the run.
+* DONE marks the end of the run. READY stays high, so the d_buffer's inertial delay runs out.
 .model rdy_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p)
 ARDY [%vd ready 0] [d_ready] rdy_in
 .model end_dly d_buffer (rise_delay={t_tail} fall_delay=1n input_load=0)

@@ -8,8 +8,13 @@
 * every corner (0.589 V at ss, -40 C to 0.789 V at ff, 125 C, from a DC sweep of
 * MW1P/MW1N), so WAKE resets the sequencer first and rises some microseconds later.
 * EN falls t_gate after READY (about 150 gated cycles), and the run stops t_tail after
-* that; t_stop only caps a run whose READY never comes.
+* EN; t_stop only caps a run whose READY never comes.
+* Figures of the running circuit are taken at least 10 us after the preset, once XG's
+* shift from M1's rectification has relaxed through RB (about 3 RB C); only the preset's
+* own check (first swing, mean over the first microsecond) reads the start.
 .param vdd=1.8 fast=0 ipre=0.2167m t_gate=7.5u t_tail=0.6u t_stop=34.6u
+.csparam t_gate={t_gate}
+.csparam t_tail={t_tail}
 
 .include ../ip/santos_xo.spice
 .include seq_ams.spice
@@ -39,14 +44,16 @@ IPRE  xm1  xm2  pwl(0 {ipre} 0.1n 0)
 *---- EN from an MCU flip-flop ----
 * The MCU requests the stop t_gate after READY; the request is clocked by
 * CLK_RAW, so EN falls 0.3 ns after a CLK_RAW rising edge, while CLK_RAW is high;
-* out through an hd buffer's 1 kohm. DONE marks the end of the run.
+* out through an hd buffer's 1 kohm. DONE marks the end of the run: it is taken from
+* EN's own fall, which stays low, because a d_buffer's delay is inertial and a timer
+* started on READY is cancelled when READY falls.
 VLO   lo_s   0  0
 .model en_in adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p)
 AENIN  [%vd clk_raw 0 %vd ready 0 %vd lo_s 0] [d_clk d_ready d_lo] en_in
 .model req_dly d_inverter (rise_delay=1n fall_delay={t_gate} input_load=0)
 AREQ   d_ready d_req req_dly
-.model end_dly d_buffer (rise_delay={t_gate+t_tail} fall_delay=1n input_load=0)
-AEND   d_ready d_done end_dly
+.model end_dly d_buffer (rise_delay={t_tail} fall_delay=1n input_load=0)
+AEND   d_enb d_done end_dly
 .model en_ff d_dff (clk_delay=300p set_delay=300p reset_delay=300p ic=1)
 AENFF  d_req d_clk d_lo d_lo d_en d_enb en_ff
 .model en_out dac_bridge (out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
@@ -58,6 +65,9 @@ REN    en_d  en  1k
 .tran 0.5n {t_stop} 0 0.5n
 
 .control
+let t_gate_us = t_gate*1e6
+let t_tail_us = t_tail*1e6
+print t_gate_us t_tail_us
 save xg clk_raw clk_out ready en wake xdut.ena done
 stop when v(done) > 0.8
 run

@@ -43,3 +43,55 @@ def test_never_started_fails(tmp_path):
 
 def test_missing_file_fails(tmp_path):
     assert run(tmp_path).returncode != 0
+
+
+
+# ---- run: the end marker (review R27) ----
+F0, T_READY, T_GATE, T_TAIL = 20e6, 18e-6, 7.5e-6, 0.6e-6
+T_EN = np.ceil((T_READY + T_GATE) * F0) / F0 + 0.3e-9   # on a CLK_RAW rising edge
+
+
+def write_run(folder, t_end, vdd=1.8):
+    """A run bench's waveforms: EN falls t_gate after READY, the gate closes on the next
+    low phase, XG's mean relaxes by 20 mV with 3.3 us, and the data end at t_end."""
+    t = np.arange(0, t_end, 0.5e-9)
+    clk_raw = np.where(np.sin(2 * np.pi * F0 * t + 1e-3) > 0, vdd, 0.0)
+    t_open = np.ceil((T_READY + 1e-6) * F0) / F0
+    clk_out = np.where((t >= t_open) & (t < T_EN + 0.5 / F0), clk_raw, 0.0)
+    xg = 1.15 + 0.02 * np.exp(-t / 3.3e-6) + 0.2 * np.sin(2 * np.pi * F0 * t)
+    ready = np.where(t >= T_READY, vdd, 0.0)
+    en = np.where(t < T_EN, vdd, 0.0)
+    ena = np.where(t < T_EN + 75e-9, vdd, 0.0)
+    wake = np.where(t >= 5e-6, vdd, 0.0)
+    np.savetxt(folder / "run.txt", np.column_stack(
+        [c for v in (xg, clk_raw, clk_out, ready, en, ena, wake) for c in (t, v)]))
+    (folder / "run.log").write_text(f"t_gate_us = {T_GATE * 1e6:.6e}\nt_tail_us = {T_TAIL * 1e6:.6e}\n")
+
+
+def post_run(folder):
+    return subprocess.run([sys.executable, str(ROOT / "tools/post.py"), "run", str(folder)],
+                          capture_output=True, text=True, env={"SIGNOFF_VDD": "1.8", "PATH": "/usr/bin:/bin"})
+
+
+def test_run_ends_at_marker(tmp_path):
+    write_run(tmp_path, T_EN + T_TAIL)
+    out = post_run(tmp_path)
+    assert out.returncode == 0, out.stderr
+    figs = {k: float(v) for k, v in (line.split(" = ") for line in out.stdout.splitlines())}
+    assert 0 < figs["end_late_us"] < 0.1
+    first = 20 * 3.3 * (1 - np.exp(-1 / 3.3))
+    settled = 20 * 3.3 * (np.exp(-10 / 3.3) - np.exp(-11 / 3.3))
+    assert abs(figs["xg_mean_settle_mv"] - (first - settled)) < 0.1
+
+
+def test_run_ending_late_fails(tmp_path):
+    write_run(tmp_path, 34.6e-6)
+    out = post_run(tmp_path)
+    assert out.returncode != 0
+    assert "after READY + t_gate + t_tail" in out.stderr
+
+
+def test_run_without_marker_times_fails(tmp_path):
+    write_run(tmp_path, T_EN + T_TAIL)
+    (tmp_path / "run.log").write_text("t_gate_us = 7.5\n")
+    assert post_run(tmp_path).returncode != 0

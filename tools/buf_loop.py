@@ -12,7 +12,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -21,6 +20,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import measure as m  # noqa: E402
+import spice  # noqa: E402
 
 F0 = 20e6
 
@@ -88,12 +88,7 @@ def main():
     schematic = (ROOT / "ip" / "santos_buf.spice").read_text().splitlines()
     expected = sum(1 for line in schematic if inverter_devices(line))
     cells, moved = cut(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), expected)
-    deck = folder / "loop.sp"
-    deck.write_text("* santos_buf linear stage, loop gain\n" + header + "\n" + cells + BODY.format(vdd=vdd))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / "loop.log").write_text(done.stdout + done.stderr)
-    errors = [line for line in done.stdout.splitlines() if line.lower().startswith(("error", "fatal"))]
-    m.ensure(done.returncode == 0 and not errors, f"ngspice failed in {folder}: {errors[:2]}")
+    spice.run(folder, "loop", "* santos_buf linear stage, loop gain\n" + header + "\n" + cells + BODY.format(vdd=vdd))
     data = m.read_wrdata(folder / "loop.txt", ["vu", "ii"])
     f, vu, ii = data["frequency"], data["vu"], data["ii"]
     tv = -vu / (vu + 1)

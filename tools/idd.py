@@ -3,11 +3,11 @@
 # idd.py  regulated swing and supply current on transistors
 #------------------------------------------------------------------------------
 # Each run presets the motional current for a swing and fits the envelope's growth
-# rate over 2..7 us; bisection finds the swing where it is zero, the swing that the
-# amplitude loop holds, and the supply current is interpolated there.
+# rate from 10 us, once XG's shift from the preset has relaxed through RB (review R30).
+# A regula falsi search finds the swing where it is zero, the swing that the amplitude
+# loop holds, and the supply current is interpolated there.
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,10 +16,16 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import measure as m  # noqa: E402
+import spice  # noqa: E402
 
 F0 = 20e6
-WINDOW = (2e-6, 7e-6)
+WINDOW = (10e-6, 12e-6)
 IPRE_PER_VPP = 0.542e-3   # motional current for 1 Vpp at XG (benches/run.sp)
+
+# search: first bracket (preset Vpp), regula falsi steps, widenings if the bracket misses
+BRACKET = (0.50, 0.74)
+STEPS = 1
+WIDEN = 2
 
 BODY = """
 .include {root}/ip/santos_xo.spice
@@ -54,23 +60,16 @@ wrdata xg.txt v(xg)
 
 def simulate(folder, ipre):
     """One preset run; returns (mean swing Vpp, sigma 1/s, mean supply current A)."""
-    folder.mkdir(parents=True, exist_ok=True)
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    deck = folder / "idd.sp"
-    deck.write_text(f"* idd preset {ipre * 1e3:.4f} mA\n{header}\n{cells}\n" + BODY.format(
+    out = spice.run(folder, "idd", f"* idd preset {ipre * 1e3:.4f} mA\n{header}\n{cells}\n" + BODY.format(
         root=ROOT, ipre=ipre, t_stop=WINDOW[1], t_from=WINDOW[0], t_to=WINDOW[1]))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / "idd.log").write_text(done.stdout + done.stderr)
-    errors = [line for line in done.stdout.splitlines() if line.lower().startswith(("error", "fatal"))]
-    m.ensure(done.returncode == 0 and not errors, f"ngspice failed in {folder}: {errors[:2]}")
-    current = [line.split("=")[1] for line in done.stdout.splitlines() if line.startswith("i_vdda =")]
-    m.ensure(len(current) == 1, f"no supply current in {folder}/idd.log")
+    current = spice.values(out, ["i_vdda"])["i_vdda"]
     data = m.read_wrdata(folder / "xg.txt", ["xg"])
     t_env, vpp = m.envelope(data["time"], data["xg"], F0)
     sigma = m.growth_rate(t_env, vpp, *WINDOW)
     inside = (t_env >= WINDOW[0]) & (t_env <= WINDOW[1])
-    return float(np.mean(vpp[inside])), sigma, -float(current[0])
+    return float(np.mean(vpp[inside])), sigma, -current
 
 
 def main():
@@ -83,14 +82,25 @@ def main():
               f"idd {runs[-1][3] * 1e6:.2f} uA")
         return runs[-1][2]
 
-    low, high = 0.35, 0.95
-    m.ensure(at(low) > 0 and at(high) < 0, "the envelope does not grow at 0.35 Vpp and decay at 0.95 Vpp")
-    for _ in range(6):
-        mid = (low + high) / 2
+    # The growth rate falls near-linearly with the swing for some 100 mV about the
+    # regulated swing and saturates beyond, so the bracket sits inside that stretch and
+    # a single regula falsi step lands within a few mV of the root.
+    low, high = BRACKET
+    s_low, s_high = at(low), at(high)
+    for _ in range(WIDEN):
+        if s_low <= 0:
+            high, s_high, low = low, s_low, 2 * low - high
+            s_low = at(low)
+        elif s_high >= 0:
+            low, s_low, high = high, s_high, 2 * high - low
+            s_high = at(high)
+    m.ensure(s_low > 0 > s_high, f"the envelope does not grow at {low:.3f} Vpp and decay at {high:.3f} Vpp")
+    for _ in range(STEPS):
+        mid = high - s_high * (high - low) / (s_high - s_low)
         if at(mid) > 0:
-            low = mid
+            low, s_low = mid, runs[-1][2]
         else:
-            high = mid
+            high, s_high = mid, runs[-1][2]
     # The two runs nearest the sign change, one on each side: interpolate to sigma = 0.
     grow = max((r for r in runs if r[2] > 0), key=lambda r: r[0])
     decay = min((r for r in runs if r[2] <= 0), key=lambda r: r[0])

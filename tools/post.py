@@ -43,18 +43,51 @@ def gated_output(t, clk_out, vdd, period):
     return up, down
 
 
+# The preset's shift of XG relaxes through RB within about 3 RB C (review R30).
+SETTLED = 10e-6
+
+
+def printed(path, names):
+    """Values that a deck printed as `name = number` in its log, by name."""
+    m.ensure(path.is_file(), f"{path}: no such file")
+    found = {}
+    for line in path.read_text().splitlines():
+        key, _, value = line.partition(" = ")
+        if key.strip() in names:
+            try:
+                found[key.strip()] = float(value)
+            except ValueError:
+                m.ensure(False, f"{path}: not a number: {line.strip()[:60]}")
+    missing = [n for n in names if n not in found]
+    m.ensure(not missing, f"{path}: no line for {', '.join(missing)}")
+    return found
+
+
+def window_mean(t, v, t_from, width=1e-6):
+    """Mean of v over [t_from, t_from + width]."""
+    m.ensure(t[0] <= t_from and t_from + width <= t[-1], f"no data over {t_from:g} s + {width:g} s")
+    return float(np.interp(t_from + width / 2, t, m.running_mean(t, v, width)))
+
+
 def run(folder):
     vdd = float(os.environ["SIGNOFF_VDD"])
     d = m.read_wrdata(folder / "run.txt", ["xg", "clk_raw", "clk_out", "ready", "en", "ena", "wake"])
+    deck = printed(folder / "run.log", ["t_gate_us", "t_tail_us"])
     t = d["time"]
     up_raw, _ = m.edges(t, d["clk_raw"], vdd / 2)
-    m.ensure(len(up_raw) > 10, f"CLK_RAW made {len(up_raw)} rising edges")
-    period = float(np.median(np.diff(up_raw)))
+    m.ensure(np.count_nonzero(up_raw >= SETTLED) > 10, f"CLK_RAW made {len(up_raw)} rising edges, "
+                                                       f"{np.count_nonzero(up_raw >= SETTLED)} from 10 us")
+    period = float(np.median(np.diff(up_raw[up_raw >= SETTLED])))
     t_wake = m.edges(t, d["wake"], vdd / 2)[0]
     t_ready = m.edges(t, d["ready"], vdd / 2)[0]
     m.ensure(len(t_wake) >= 1, "WAKE never rose")
     m.ensure(len(t_ready) >= 1, "READY never rose")
     m.figure("t_ready_us", t_ready[0] * 1e6)
+    # R27: the run ends t_tail after EN falls, t_gate after READY
+    late = t[-1] - t_ready[0] - 1e-6 * (deck["t_gate_us"] + deck["t_tail_us"])
+    m.figure("end_late_us", late * 1e6)
+    m.ensure(late <= 1e-6, f"the waveform ends {late * 1e6:.2f} us after READY + t_gate + t_tail, "
+                           "so the end marker did not stop the run")
     m.figure("edges_to_ready", np.count_nonzero((up_raw > t_wake[0]) & (up_raw < t_ready[0])))
     up_out, down_out = gated_output(t, d["clk_out"], vdd, period)
     # R8: EN falls just after a CLK_RAW rising edge; the last pulse must be whole (a runt
@@ -67,9 +100,13 @@ def run(folder):
     m.figure("period_ns", period * 1e9)
     t_env, vpp = m.envelope(t, d["xg"], F0)
     m.figure("xg_vpp_start", vpp[0])
-    # R14: the preset leaves XG on its operating point (its value at t = 0)
-    mean_first_us = float(np.interp(0.5e-6, t, m.running_mean(t, d["xg"], 1e-6)))
-    m.figure("xg_mean_shift_mv", 1e3 * (mean_first_us - d["xg"][0]))
+    # R14, R30: XG's mean over the first microsecond against its settled mean at that swing
+    first, settled = window_mean(t, d["xg"], 0.0), window_mean(t, d["xg"], SETTLED)
+    m.figure("xg_op_mv", 1e3 * d["xg"][0])
+    m.figure("xg_mean_first_mv", 1e3 * first)
+    m.figure("xg_mean_settled_mv", 1e3 * settled)
+    m.figure("xg_mean_settle_mv", 1e3 * (first - settled))
+    m.figure("xg_vpp_settled", float(np.mean(vpp[(t_env >= SETTLED) & (t_env <= SETTLED + 1e-6)])))
     m.figure("xg_vpp_end", vpp[t_env < t_en[0]][-1])
 
 
@@ -304,9 +341,48 @@ def rneg_sweep(folder):
     m.figure("rneg_at_4p1ms_ohm", float(np.interp(4.1, gm, rneg)))
 
 
+# ---- santos_buf with the sequencer on a slow ramp (benches/seq_ramp.sp, review R6) ----
+def seq_ramp(folder):
+    """READY's place among the CLK_RAW edges after WAKE, XG's swing at each of them against
+    the qualification swing (XG's swing at CLK_RAW's first rising edge), and CLK_OUT's runts."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    d = m.read_wrdata(folder / "seq_ramp.txt", ["xg", "clk_raw", "clk_out", "ready", "wake"])
+    t = d["time"]
+    t_wake = m.edges(t, d["wake"], vdd / 2)
+    t_ready = m.edges(t, d["ready"], vdd / 2)
+    m.ensure(len(t_wake[0]) == 1 and len(t_wake[1]) == 0, "WAKE did not rise once and stay high")
+    m.ensure(len(t_ready[0]) == 1 and len(t_ready[1]) == 0, "READY did not rise once and stay high")
+    t_wake, t_ready = t_wake[0][0], t_ready[0][0]
+    up, _ = m.edges(t, d["clk_raw"], vdd / 2)
+    m.ensure(len(up) >= 2 and up[0] < t_ready, "CLK_RAW did not toggle before READY")
+    t_env, vpp = m.envelope(t, d["xg"], F0)
+    qual = float(np.interp(up[0], t_env, vpp))
+    m.figure("qual_vpp", qual)
+    m.figure("qual_t_us", 1e6 * up[0])
+    counted = up[(up > t_wake) & (up < t_ready)]
+    m.figure("ready_edge", len(counted))
+    m.figure("edges_below_qual", int(np.count_nonzero(np.interp(counted, t_env, vpp) < qual)))
+    m.figure("ready_vpp", float(np.interp(t_ready, t_env, vpp)))
+    m.figure("t_ready_us", 1e6 * t_ready)
+    m.figure("clk_raw_edges_before_wake", int(np.count_nonzero(up <= t_wake)))
+    m.figure("clk_raw_runts", m.gated_cycles(t, d["clk_raw"], vdd, 1.0 / F0)[1])
+    cycles, runts = m.gated_cycles(t, d["clk_out"], vdd, 1.0 / F0)
+    m.figure("clk_out_runts", runts)
+    m.figure("clk_out_cycles", cycles)
+    up_out, _ = m.edges(t, d["clk_out"], vdd / 2)
+    m.ensure(np.count_nonzero(up_out > t_ready) >= 10, "CLK_OUT made fewer than 10 rising edges after READY")
+    # The bench's premise: XG passes the opening on the slow ramp (0.125 % a cycle), not the fast one.
+    sel = (t_env >= up[0] - 1e-6) & (t_env <= up[0])
+    growth = 100.0 * m.growth_rate(t_env[sel], vpp[sel]) / F0
+    m.figure("qual_growth_pct", growth)
+    m.ensure(growth < 0.5, f"XG grew {growth:.2f} % a cycle before the first CLK_RAW edge: "
+                           "the buffer qualified on the fast part of the ramp")
+
+
 BENCHES = {"negres": negres, "reenable": reenable, "run": run, "wake": wake, "dead": dead,
            "reg_detect": reg_detect, "rneg_sweep": rneg_sweep, "buf_qual": buf_qual, "buf_duty": buf_duty,
-           "bias_start": bias_start, "buf_mismatch": buf_mismatch}
+           "bias_start": bias_start, "buf_mismatch": buf_mismatch,
+           "seq_ramp": seq_ramp}
 
 
 def main():

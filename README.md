@@ -62,7 +62,7 @@ Model and flow rows wait for their parts.
 |---|---|---|---|---|
 | rneg_normal | >= 120 ohm | 160.9 (ss_cold); 160.9 to 190.7 | extracted | negres, every corner |
 | rneg_fast | >= 160 ohm | 198.0 (ff_cold); 198.0 to 214.3 | extracted | negres, every corner |
-| osc_tt | >= 100 | 152 gated cycles (tt, both speeds; EN falls 7.5 us after READY) | extracted | run, tt, both speeds |
+| osc_tt | >= 100 | 152 gated cycles (tt, both speeds; EN falls 7.5 us after READY, the run ends 0.6 us after EN) | extracted | run, tt, both speeds |
 | osc | >= 100 | 152 at every corner | extracted | run, every corner, both speeds |
 | duty | 45 to 55 % | 47.7 (ff_cold, fast); 47.7 to 51.3 | extracted | run, every corner, both speeds |
 | idd_run | <= 300 uA | 158.1 uA at the regulated 0.464 Vpp | extracted | idd (tools/idd.py), tt |
@@ -116,14 +116,15 @@ corner crossings (`make crossings`) and Rneg against M1's gm (`make rneg-sweep`,
 ## Set-up and use
 
 The project needs ngspice 45 (with d_cosim and its Icarus bridge), Icarus Verilog, Magic
-and netgen, KLayout, Python 3 with numpy, matplotlib and pytest (`.ci/run` puts them in a
-virtual environment, `.venv`), the SKY130 kit under `$PDK_ROOT` (`$PDK`, default sky130A),
-and the sign-off tool **`signoff`**, the project's sign-off (DRC, LVS, extraction, the
-rows). Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that
-everything that failed is listed in `signoff/pending`.
+and netgen, KLayout, Python 3 with its venv module, the SKY130 kit under `$PDK_ROOT` (`$PDK`,
+default sky130A), and the sign-off tool **`signoff`**, the project's sign-off (DRC, LVS,
+extraction, the rows). make installs numpy, matplotlib and pytest with pip into a virtual
+environment, `.venv`, on first use, and puts it first on PATH. Only a run whose last line
+is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is listed
+in `signoff/pending`.
 
-    make          # builds everything from source and runs the main job: the whole circuit
-                  # with the sequencer co-simulated, at tt, both speeds, with its figures
+    make          # builds the sequencer and the layouts from source, then runs the main job:
+                  # the whole circuit with the sequencer co-simulated, at tt, both speeds
     make layout   # each block's GDS in build/layout/ (never committed) and its PNG in doc/
     make test     # what CI runs: pytest, the d_cosim bridge check, then signoff run whole on
                   # every configuration in signoff/, printing each table and the benches'

@@ -296,6 +296,43 @@ the last full sign-off run stand in README.md's table.
   rising edge. A mutation of the RTL (EN straight into the latch) passed the first bench
   because wake fell at the same instant; the bench now allows HOLD to change only on a
   falling CLK_RAW edge.
+- **A race at the CLK_OUT gate that no timer looked at.** OpenSTA infers no gating check
+  at the AND that makes CLK_OUT, because the AND drives no register, so the flow did not
+  check that the gate latch's output changes only while CLK_RAW is low at the AND. Fix:
+  data checks from the AND's clock pin to its enable pin in flow/constraint.sdc (0.1 ns
+  margin). The fast corner then missed by 0.01 ns, and the flow's hold repair put a
+  dlygate4sd3_1 between the latch and the AND: 1.40 ns of margin at the slow corner, 0.32 ns
+  at the fast one (signoff sim flow).
+
+### Model (santos_xo.va) and its benches
+- **Negative conductance on the pair's source.** The first model wrote the pair's currents
+  into VS with the wrong sign, a negative conductance, and ngspice stopped 13 ns into the
+  first transient ("timestep too small", node W). Fix: M4 and M5 feed VS, the tail drains it.
+- **Zeros after the end of a stopped run.** The start-up runs stop on the envelope, and
+  ngspice's linearize then fills its grid up to the .tran's stop time with zeros: the first
+  start-up read a final swing of 45 uVpp and a ripple of 1.1e6 % (signoff sim startup, tt).
+  Fix: the deck prints the run's last time and the envelope is cut there.
+- **Time reversals in the Icarus co-simulation.** With the model's CLK_RAW (edges of well
+  under a nanosecond) the Icarus shim of d_cosim reported 22 time reversals at a 1 ns
+  maximum step and 21,823 at 2 ns, and the fast start-up at tt took 114 s against 27 s
+  with no co-simulation (scratch decks of the startup bench, tt). Fix: the model benches
+  run the same RTL through Verilator's d_cosim (make model): no reversal, 59 s, and the
+  same READY time (0.7667 ms). The slicer's input range is 5 mV, so CLK_RAW's edges are
+  0.3 to 1.1 ns long at the swings of a start-up.
+- **WAKE later than the boost ramp's stimulus at ss, 125 C.** The santos_bias run that
+  times the boost ramp dropped BOOST at 22 us, before WAKE at ss_hot, and stopped with an
+  error. Fix: BOOST falls at 32 us (WAKE comes 12 to 26 us after EN over the corners).
+- **A maximum step of 2 ns for the start-up.** It moved the time to 90 % of the final
+  swing by 1 % and ran longer, because more steps were rejected at CLK_RAW's edges (tt,
+  ff_hot, scratch decks). The start-up keeps 1 ns; the regulate bench, whose swing and
+  drive level were the same within 0.01 % and 0.1 %, runs at 2 ns in half the time.
+- **ngspice's `ac lin 2` gives one point**, so the parameter deck uses three points from
+  1 to 20 MHz (tool trap, not a design failure).
+- Observation: the model regulates 4 to 8 % below the transistors (section 2 of
+  doc/datasheet.md). Its Vittoz threshold, where mean I5 reaches ITH, is 0.417 Vpp at tt
+  against 0.4375 Vpp from reg_detect on the transistors, and it holds the swing where IDET
+  has taken 73 % of IREF (3.6 of 4.9 uA, scratch run of the regulate deck at tt). It was kept
+  as it is: the model's parameters are measured, none is fitted to the transistor swing.
 
 ### Benches
 - **Preset swing to the wrong level.** vcs0 = 160 V on the motional Cs gave 0.372 Vpp at tt,
@@ -320,6 +357,34 @@ the last full sign-off run stand in README.md's table.
   after the change: qualification 0.158 Vpp, duty at 1.1 x 51.5 %, 0 runts (signoff sim
   buf_qual, tt); duty 51.1 % at 0.2 Vpp, 50.3 % at 0.8 Vpp, 0 runts on the slow ramp
   (signoff sim buf_duty, tt), schematic.
+- **The run bench never stopped at its end marker (review R27).** DONE was READY delayed
+  by t_gate + t_tail through a d_buffer, whose delay is inertial: READY falls with EN
+  t_gate after it rises, which cancelled the pending edge, so every run went on to
+  t_stop = 34.6 us with the analog off (the note above was wrong). Fix: DONE is the EN
+  flop's inverted output, which stays high, delayed by t_tail; the deck prints t_gate and
+  t_tail, and tools/post.py fails a waveform that ends more than 1 us after READY +
+  t_gate + t_tail. At tt the run now ends at 26.1 us with the same figures (signoff sim
+  run, tt, extracted). The saving is 35 s a run (327 s to 292 s, the old and the new deck
+  run at the same time at tt, fast = 0), not the quarter of the run that the time span
+  suggests: with the analog off the solver has little to do. reenable's DONE (READY delayed by t_tail) fires, since READY
+  stays high there: its waveform ends 0.0001 us after READY + t_tail (signoff sim
+  reenable, tt, extracted).
+- **idd fitted its growth rate inside the preset's transient (review R30).** Over 2 to
+  7 us, XG's mean still sits up to 20 mV above its settled value and relaxes through RB;
+  the detector then sees a higher gate level and takes more current, so the envelope
+  decayed at swings that the loop in fact holds. The regulated swing at tt read 0.464 Vpp
+  and 158.1 uA; fitted over 10 to 12 us it is 0.529 Vpp and 105.4 uA (signoff sim idd,
+  tt, extracted). Fits over 10 to 13 and 10 to 15 us give the same swing within 1 mV
+  (seven presets at tt with the deck of tools/idd.py, extracted, scratch runs not in CI).
+- **A scratch deck stopped on a model check.** A hand-made ss, -40 C header without
+  signoff's .spiceinit (ng_nomodcheck, ngbehavior=hsa) stopped on BSIM4's parameter check
+  (Pclm < 0 in a pfet of L = 20 um in santos_bias). Scratch runs use signoff's run
+  folder's spice/.spiceinit (SPICE_USERINIT_DIR).
+- **A slow ramp started near the opening missed it.** buf_duty's slow ramp started at
+  0.125 Vpp (to save 1.6 us) toggled the buffer in its first cycles at ff_cold, because the
+  sine starts at once, and so missed the opening (0.128 Vpp) and the runt there (signoff
+  sim buf_duty, ff_cold, extracted). The ramp still starts at 0.12 Vpp and now ends at
+  0.235 Vpp, 1.25 x the highest opening.
 
 ### Tables and tools
 - **An older Icarus first on PATH broke the co-simulation (review R19).** With /usr/bin
