@@ -56,6 +56,16 @@ def test_fit_ekv_recovers_a_known_device():
     assert vt1 == pytest.approx(0.623, abs=1e-5)
 
 
+def test_fit_ekv_hot_near_the_weak_inversion_bound():
+    # at 125 C, 2.5 UT gm/id of both currents passes 1: the search must stop below it
+    ut = 0.034306
+    points = [ekv_point(40e-6, 1.25, 0.52, ut, vgs) for vgs in (0.59, 0.62)]
+    assert min(2.5 * ut * g / i for i, _, g in points) > 1
+    is1, n1, vt1 = mp.fit_ekv(ut, points)
+    assert n1 == pytest.approx(1.25, rel=1e-4)
+    assert is1 == pytest.approx(40e-6, rel=1e-4)
+
+
 def test_fit_ekv_refuses_an_impossible_device():
     ut = 0.025852
     i_a, v_a, g_a = ekv_point(68e-6, 1.33, 0.623, ut, 0.68)

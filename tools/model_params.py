@@ -317,8 +317,9 @@ def fit_ekv(ut, points):
         va, vb = v_of(g_a * n * ut / i_a), v_of(g_b * n * ut / i_b)
         return (vb - va) * n * ut - (v_b - v_a)
 
-    lo, hi = 1.0, 2.5
-    m.ensure(mismatch(lo) * mismatch(hi) < 0, "EKV fit of M1: no slope factor between 1 and 2.5 "
+    # n UT gm/id cannot pass 1 (weak inversion), which bounds n from above
+    lo, hi = 1.0, min(2.5, 0.999 / (ut * max(g_a / i_a, g_b / i_b)))
+    m.ensure(mismatch(lo) * mismatch(hi) < 0, f"EKV fit of M1: no slope factor between {lo} and {hi:.3f} "
                                               "fits gm/id at both currents")
     for _ in range(100):
         mid = (lo + hi) / 2
