@@ -281,7 +281,7 @@ def startup_run(folder, par, fast, settle, zc):
     t90 = m.t90(t, env, final)
     m.ensure(t90 < 0.75 * t[-1], f"{speed}: 90 % of the final swing only at {t90:g} s, in the last "
                                  f"quarter of the run ({t[-1]:g} s): the loop did not settle")
-    growing = (env >= 1e-5) & (env <= 1e-2)
+    growing = (t >= 20e-6) & (env >= 1e-5) & (env <= 1e-2)   # past the instrument's own settling
     m.ensure(np.count_nonzero(growing) >= 10, f"{speed}: the envelope spent too little time between 10 uV and 10 mV")
     sigma_model = m.growth_rate(t[growing], env[growing])
     sigma_rneg = (-zc.real - RS) / (2 * LS)
