@@ -80,10 +80,10 @@ crossings: kit seq layout
 	done
 
 # The datasheet's curves (doc/*.png) from a whole signoff run of signoff/santos.toml and
-# from make rneg-sweep; LABEL names the run on every plot.
+# from make rneg-sweep; LABEL names their commit on every plot.
 RUN   ?= build/signoff/santos
 SWEEP ?= build/signoff/crossings.sim.rneg_sweep
-LABEL ?= run of $(shell git rev-parse --short HEAD 2>/dev/null)
+LABEL ?= commit $(shell git rev-parse --short HEAD 2>/dev/null)
 
 plots: venv
 	$(PYTHON) tools/datasheet_plots.py $(RUN) $(SWEEP) "$(LABEL)" doc

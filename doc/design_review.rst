@@ -5,9 +5,10 @@ santos design review
 -----------
 
 Every finding of the design reviews of the plan (R1 to R13), of the first whole circuit
-(R14 to R21), of the layout and model plan (R22 to R26) and of the second review (S1 to
-S3) is listed below with its failing case, its severity, the fix, the test or run that
-covers it and its result. "signoff run" is ``signoff run signoff/santos.toml`` at every
+(R14 to R21), of the layout and model plan (R22 to R26), of the drawn circuit and the plan's
+new parts (R27 to R31; R28, the phase-noise method, belongs to the later work and is not
+listed yet) and of the second review (S1 to S3) is listed below with its failing case, its
+severity, the fix, the test or run that covers it and its result. "signoff run" is ``signoff run signoff/santos.toml`` at every
 corner and "signoff sim X" one bench; each result says whether it is schematic or
 extracted. High severity breaks a binding row, medium a project row or a later part,
 low the method.
@@ -42,29 +43,29 @@ low the method.
      - High
      - Attenuator CC (alpha 0.7), NMOS pair K = 8, source capacitor CS.
      - reg_detect at -40, 27, 125 C (row reg_threshold); santos_reg's own row reg_threshold_block at five corners, extracted.
-     - Threshold 0.416 to 0.496 Vpp at tt over temperature; 0.416 to 0.510 Vpp over the five corners; slope 1.45 to 1.59 (extracted).
-     - Covered on transistors; the model's law waits for the model
+     - Threshold 0.416 to 0.496 Vpp at tt over temperature; 0.416 to 0.510 Vpp over the five corners; slope 1.45 to 1.59 (extracted). The model's pair, with K, n UT and the offset from operating points, gives 0.390 to 0.483 Vpp by the Vittoz law at the five corners (CI run of RUNID, regulate's threshold_vpp).
+     - Covered
    * - R4
      - Threshold taken before averaging rectifies M5's pulses.
      - High
      - I5 averaged on CAV at its mirror diode, ITH subtracted after.
-     - idd: the regulated swing on transistors at every corner (row swing_transistors).
-     - Regulated swing 0.463 to 0.623 Vpp over the five corners (signoff run signoff/santos.toml, extracted).
-     - Transistor half covered; the model comparison is open
+     - idd: the regulated swing on transistors at every corner (row swing_transistors); regulate: the model's (rows swing, swing_mismatch).
+     - Transistors 0.521 to 0.628 Vpp, model 0.481 to 0.595 Vpp over the five corners; the model sits 3.9 to 7.6 % below at each corner (CI run of RUNID, extracted blocks; doc/datasheet.md section 8).
+     - Covered
    * - R5
      - One reference cannot flatten the swing over temperature.
      - High
      - ITAIL from the PTAT cell, ITH from the resistor-biased path: r falls with temperature.
      - bias_ratio at -40, 27, 125 C (rows bias_r_mismatch, _cold, _hot).
-     - r = 0.619, 0.487, 0.402 at tt; -3.8 % from 1.62 to 1.98 V (santos_bias extracted).
-     - Covered on transistors; the regulate rows wait for the model
+     - r = 0.619, 0.487, 0.402 at tt; -3.8 % from 1.62 to 1.98 V (santos_bias extracted). The model's swing rises 1.14 to 1.24 times from -40 to 125 C (CI run of RUNID, regulate).
+     - Covered
    * - R6
      - A high-gain chain toggles from a few mVpp and qualifies the clock on runts.
      - High
      - A Schmitt comparator after the linear stage; quiet below 0.1 to 0.2 Vpp.
-     - buf_qual (rows buf_qualification, buf_quiet_below, buf_runts); the whole-circuit run.
-     - Qualification 0.130 to 0.184 Vpp over the corners, no edge below (extracted); a short first pulse at four corners and up to 33 short pulses on the slow ramp at ss_cold (rows buf_runts, buf_duty_runts, extracted).
-     - Open on the extracted buffer (pending buf_runts, buf_duty_runts): a slicer with an amplitude detector and a whole-pulse latch meets them on its schematic (design notes, attempt 9), not drawn yet; the sequencer inside the ramp is open (r6_seq_ramp)
+     - buf_qual (rows buf_qualification, buf_quiet_below, buf_runts); seq_ramp: the sequencer co-simulated inside a ramp from 1 mVpp, slow through the opening (rows seq_ramp_ready_edge, seq_ramp_below_qual, seq_ramp_ready_vpp, seq_ramp_clk_out_runts).
+     - Qualification 0.130 to 0.184 Vpp over the corners, no edge below (extracted); a short first pulse at four corners and up to 33 short pulses on the slow ramp at ss_cold (rows buf_runts, buf_duty_runts, extracted). On the slow ramp READY comes on the 258th CLK_RAW edge at every corner, no counted edge lies below the qualification swing, and CLK_OUT has no runt (CI run of RUNID, seq_ramp, extracted).
+     - Sequencer covered; the buffer's runts open (pending buf_runts, buf_duty_runts): a slicer with an amplitude detector and a whole-pulse latch met them on its schematic (design notes, attempt 9), not drawn yet
    * - R7
      - BOOST falls on the gate's edge and steps XG's DC.
      - Medium
@@ -83,30 +84,30 @@ low the method.
      - The model leaves out C_XG, C_S, G_S and reads 12 to 16 % high.
      - High
      - Take them from the core's netlist at each corner.
-     - agree rows.
-     - No model yet.
-     - Open
+     - agree: the model's .ac against the transistors' at start-up bias, both speeds, every corner (rows agree_normal, agree_fast).
+     - C_XG, C_S, G_S and RB come from the core's two-port admittance at XG and S (gm taken out), gm from two operating points: Rneg within 0.03 to 0.71 % (normal) and 1.41 to 1.70 % (fast) of the transistors' (CI run of RUNID).
+     - Covered
    * - R10
      - The hot swing overruns the 3 uW drive level.
      - Low (stretch row)
      - Swing flattened over temperature (R5).
-     - drive_level (model).
-     - No model yet.
-     - Open
+     - drive_level (model, regulate bench, every corner).
+     - 1.57 to 2.51 uW (ss_hot) against 3 uW (CI run of RUNID).
+     - Covered
    * - R11
      - Start-up measured on the enable kick.
      - Medium
      - Model start-up benches begin at XG's bias; wake reports the kick apart.
-     - wake prints kick_mvpp.
-     - 9 to 69 uVpp over the crossings and corners (doc/corner-crossings.md).
-     - Covered for transistors; the model's start is open
+     - wake prints kick_mvpp; the model's start-up begins with XG on its bias and 1 uV of motional swing.
+     - Kick 9 to 69 uVpp over the crossings and corners (doc/corner-crossings.md); 3.6 to 139 uVpp over the five corners (CI run of RUNID, wake). The model is never powered up from its clamps: its start-up takes the bias settling from the santos_bias run and adds it.
+     - Covered
    * - R12
      - The model cannot place the boost release.
      - High
      - A buffer element with the qualification swing and delay of santos_buf.
-     - startup (model).
-     - No model yet.
-     - Open
+     - startup at fast speed: the XG swing where BOOST falls, against the buffer's qualification swing from the same run.
+     - BOOST falls at 0.146 to 0.211 Vpp, 1.13 to 1.15 times the qualification swing of 0.129 to 0.187 Vpp, 256 edges after it (CI run of RUNID, startup, model with santos_buf extracted).
+     - Covered
    * - R13
      - CI time has no margin.
      - Medium
@@ -126,7 +127,7 @@ low the method.
      - Medium
      - idd's swing as a row at every corner.
      - Row swing_transistors (0.4 to 0.8 Vpp).
-     - 0.463 (ss_cold) to 0.623 Vpp over the five corners (extracted).
+     - 0.521 (ff_cold) to 0.628 Vpp over the five corners, fitted from 10 us after the preset (R30; CI run of RUNID, extracted).
      - Covered
    * - R16
      - A note blamed the kit's deep n-well diode for 0.33 uA.
@@ -204,7 +205,7 @@ low the method.
      - Fewer, larger mirrors in moderate inversion; one mirror after the subtraction.
      - Rows bias_r_mismatch (three temperatures) and reg_threshold_mismatch (16 samples, tt).
      - sigma(r) 1.0 % at 27 C, 1.8 % at -40 C, 0.6 % at 125 C; threshold 0.424 to 0.455 Vpp at 3 sigma (extracted).
-     - Covered; r per model sample is open
+     - Covered; each of the model's 80 mismatch samples takes its own r, pair offset and MD:MS ratio from operating points (swing_mismatch)
    * - R27
      - DONE was READY delayed by t_gate + t_tail through an inertial d_buffer; READY fell with EN first, the edge was cancelled, and every run went on to t_stop (34.6 us) with the analog off.
      - Medium

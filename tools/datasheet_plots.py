@@ -5,8 +5,8 @@
 #     python3 tools/datasheet_plots.py RUN SWEEP LABEL OUT
 #
 # RUN is a signoff run folder of signoff/santos.toml (build/signoff/santos), SWEEP the
-# folder of `make rneg-sweep` (build/signoff/crossings.sim.rneg_sweep), LABEL names the run on every
-# plot, OUT the folder of the PNG files. Each figure is read where its bench printed it;
+# folder of `make rneg-sweep` (build/signoff/crossings.sim.rneg_sweep), LABEL names the commit
+# of both on every plot, OUT the folder of the PNG files. Each figure is read where its bench printed it;
 # a missing one stops the script.
 
 import re
@@ -38,7 +38,7 @@ def figure_of(run, bench, corner, name, log="command.log"):
 
 def finish(fig, ax, label, source, path):
     ax.grid(True, alpha=0.3)
-    fig.text(0.01, 0.01, f"{source}; {label}", fontsize=7, color="0.35")
+    fig.text(0.01, 0.01, f"{source}, {label}", fontsize=7, color="0.35")
     fig.tight_layout(rect=(0, 0.04, 1, 1))
     fig.savefig(path, dpi=100)
     plt.close(fig)
@@ -57,7 +57,7 @@ def startup(run, label, out):
     ax.set_ylabel("XG swing (Vpp)")
     ax.set_title("Start-up from 1 uV at tt")
     ax.legend()
-    finish(fig, ax, label, "model, startup bench at tt", out / "startup_envelope.png")
+    finish(fig, ax, label, "model, startup bench at tt, CI run", out / "startup_envelope.png")
 
 
 def swing_temperature(run, label, out):
@@ -73,7 +73,7 @@ def swing_temperature(run, label, out):
     ax.set_ylabel("regulated XG swing (Vpp)")
     ax.set_title("Regulated swing, normal speed (limits 0.4 to 0.8 Vpp shaded)")
     ax.legend(fontsize=7, ncol=2)
-    finish(fig, ax, label, "model: regulate bench; transistors: idd bench, extracted", out / "swing_temperature.png")
+    finish(fig, ax, label, "model: regulate bench; transistors: idd bench, extracted; CI run", out / "swing_temperature.png")
 
 
 def rneg_gm(sweep, label, out):
@@ -98,7 +98,7 @@ def rneg_gm(sweep, label, out):
 def duty_swing(run, label, out):
     fig, ax = plt.subplots(figsize=(6.4, 3.6))
     for corner, _ in CORNERS:
-        values = printed(run / "spec" / "buf_duty" / corner / "run.log")
+        values = printed(run / "spec" / "buf_duty" / corner / "post.log")
         sw = [200, 300, 400, 550, 800]
         m.ensure(all(f"vpp_{s}" in values and f"duty_pct_{s}" in values for s in sw),
                  f"buf_duty at {corner}: a swing or duty is missing")
@@ -109,7 +109,7 @@ def duty_swing(run, label, out):
     ax.set_ylabel("CLK_RAW duty, worst cycle (%)")
     ax.set_title("Duty against swing (45 to 55 % shaded)")
     ax.legend(fontsize=7)
-    finish(fig, ax, label, "santos_buf extracted, buf_duty bench", out / "duty_swing.png")
+    finish(fig, ax, label, "santos_buf extracted, buf_duty bench, CI run", out / "duty_swing.png")
 
 
 def main():

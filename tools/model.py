@@ -204,6 +204,9 @@ def threshold_amplitude(par):
     return lo * par["nut"] / par["alpha"]
 
 
+# BOOST follows FAST from EN on (boost = fast and not ready), but the co-simulated
+# sequencer drives it only once time runs: the operating point takes it at FAST's
+# level, else the boost leg turning on at t = 0 kicks XG through C1 (R11).
 SEQ_LINES = """
 VDDD  vddd    0     {vdd}
 VFST  fast_s  0     {fast}
@@ -211,6 +214,7 @@ RFST  fast_s  fast  1k
 XSEQ  vddd 0 clk_raw en fast wake clk_out ready boost hold  santos_seq_ams
 CLCK  clk_out 0     50f
 CRDY  ready   0     10f
+.ic v(boost)={fast}
 .include {seq}
 """
 
@@ -268,7 +272,7 @@ def startup_run(folder, par, fast, settle, zc):
         tmax="1n", osdi=pre_osdi(), saves="boost ready",
         extra=SEQ_LINES.format(vdd=par["vdd"], fast=par["vdd"] * fast, seq=seq),
         run=STARTUP_RUN.format(env_stop=f"{0.5 * a_th:.6g}", half=half,
-                               boost=f"meas tran t_boost_fall when v(boost)={half} fall=1" if fast else ""),
+                               boost=f"meas tran t_boost_fall when v(boost)={half} fall=last" if fast else ""),
         name=speed, **XTAL)
     out = spice.run(folder, speed, model_deck(f"santos model, start-up at {speed} speed", par, body))
     v = spice.values(out, ["t_last", "t_ready"] + (["t_boost_fall"] if fast else []))
@@ -281,6 +285,10 @@ def startup_run(folder, par, fast, settle, zc):
     t90 = m.t90(t, env, final)
     m.ensure(t90 < 0.75 * t[-1], f"{speed}: 90 % of the final swing only at {t90:g} s, in the last "
                                  f"quarter of the run ({t[-1]:g} s): the loop did not settle")
+    # no kick at the start (R11): 20 us in, the swing is still within twice the preset
+    env_20us = float(np.interp(20e-6, t, env))
+    m.ensure(env_20us < 2 * a0, f"{speed}: {env_20us:.3g} V of swing 20 us after the start, over twice "
+                                f"the preset {a0:g} V: the start-up leans on a kick")
     growing = (t >= 20e-6) & (env >= 1e-5) & (env <= 1e-2)   # past the instrument's own settling
     m.ensure(np.count_nonzero(growing) >= 10, f"{speed}: the envelope spent too little time between 10 uV and 10 mV")
     sigma_model = m.growth_rate(t[growing], env[growing])
@@ -288,7 +296,8 @@ def startup_run(folder, par, fast, settle, zc):
     fig = {"t_ms": 1e3 * (t90 + settle), "ripple_pct": 100 * float(np.ptp(env[last])) / final,
            "final_vpp": 2 * final, "t_end_ms": 1e3 * t[-1], "t_cap_ms": 1e3 * t_cap,
            "t_expected_ms": 1e3 * t_exp, "sigma_model_per_ms": 1e-3 * sigma_model,
-           "sigma_rneg_per_ms": 1e-3 * sigma_rneg, "growth_pct": 100 * (sigma_model / sigma_rneg - 1)}
+           "sigma_rneg_per_ms": 1e-3 * sigma_rneg, "growth_pct": 100 * (sigma_model / sigma_rneg - 1),
+           "swing_20us_uv": 1e6 * env_20us}
     fig["t_ready_ms"] = 1e3 * v["t_ready"]
     if fast:
         fig["boost_fall_vpp"] = 2 * float(np.interp(v["t_boost_fall"], t, env))

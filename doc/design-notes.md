@@ -319,6 +319,14 @@ the last full sign-off run stand in README.md's table.
   run the same RTL through Verilator's d_cosim (make model): no reversal, 59 s, and the
   same READY time (0.7667 ms). The slicer's input range is 5 mV, so CLK_RAW's edges are
   0.3 to 1.1 ns long at the swings of a start-up.
+- **The fast start-up leaned on a kick (review R11).** The co-simulated sequencer drives
+  BOOST only once time runs, so the operating point of the fast start-up had BOOST low and
+  the boost leg off; at t = 0 BOOST rose, M1's current went from 96 to 180 uA, S stepped and
+  kicked XG through C1 by about 25 mV. The crystal was left with twice the preset swing 20 us
+  later, and the fast start-up read 0.903 ms at tt instead of 0.939 ms (CI run of a4810b2
+  against signoff sim startup, tt, after the fix). Fix: the deck sets BOOST to FAST's level
+  for the operating point (.ic), as the run bench does with the boost switch's gate; the
+  bench now fails a start-up whose swing 20 us in is over twice the preset.
 - **WAKE later than the boost ramp's stimulus at ss, 125 C.** The santos_bias run that
   times the boost ramp dropped BOOST at 22 us, before WAKE at ss_hot, and stopped with an
   error. Fix: BOOST falls at 32 us (WAKE comes 12 to 26 us after EN over the corners).
