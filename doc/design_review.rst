@@ -43,28 +43,28 @@ low the method.
      - High
      - Attenuator CC (alpha 0.7), NMOS pair K = 8, source capacitor CS.
      - reg_detect at -40, 27, 125 C (row reg_threshold); santos_reg's own row reg_threshold_block at five corners, extracted.
-     - Threshold 0.416 to 0.496 Vpp at tt over temperature; 0.416 to 0.510 Vpp over the five corners; slope 1.45 to 1.59 (extracted). The model's pair, with K, n UT and the offset from operating points, gives 0.390 to 0.483 Vpp by the Vittoz law at the five corners (CI run of RUNID, regulate's threshold_vpp).
+     - Threshold 0.416 to 0.496 Vpp at tt over temperature; 0.416 to 0.510 Vpp over the five corners; slope 1.45 to 1.59 (extracted). The model's pair, with K, n UT and the offset from operating points, gives 0.390 to 0.483 Vpp by the Vittoz law at the five corners (CI run of 072723e, regulate's threshold_vpp).
      - Covered
    * - R4
      - Threshold taken before averaging rectifies M5's pulses.
      - High
      - I5 averaged on CAV at its mirror diode, ITH subtracted after.
      - idd: the regulated swing on transistors at every corner (row swing_transistors); regulate: the model's (rows swing, swing_mismatch).
-     - Transistors 0.521 to 0.628 Vpp, model 0.481 to 0.595 Vpp over the five corners; the model sits 3.9 to 7.6 % below at each corner (CI run of RUNID, extracted blocks; doc/datasheet.md section 8).
+     - Transistors 0.521 to 0.628 Vpp, model 0.481 to 0.595 Vpp over the five corners; the model sits 3.9 to 7.6 % below at each corner (CI run of 072723e, extracted blocks; doc/datasheet.md section 8).
      - Covered
    * - R5
      - One reference cannot flatten the swing over temperature.
      - High
      - ITAIL from the PTAT cell, ITH from the resistor-biased path: r falls with temperature.
      - bias_ratio at -40, 27, 125 C (rows bias_r_mismatch, _cold, _hot).
-     - r = 0.619, 0.487, 0.402 at tt; -3.8 % from 1.62 to 1.98 V (santos_bias extracted). The model's swing rises 1.14 to 1.24 times from -40 to 125 C (CI run of RUNID, regulate).
+     - r = 0.619, 0.487, 0.402 at tt; -3.8 % from 1.62 to 1.98 V (santos_bias extracted). The model's swing rises 1.14 to 1.24 times from -40 to 125 C (CI run of 072723e, regulate).
      - Covered
    * - R6
      - A high-gain chain toggles from a few mVpp and qualifies the clock on runts.
      - High
      - A Schmitt comparator after the linear stage; quiet below 0.1 to 0.2 Vpp.
      - buf_qual (rows buf_qualification, buf_quiet_below, buf_runts); seq_ramp: the sequencer co-simulated inside a ramp from 1 mVpp, slow through the opening (rows seq_ramp_ready_edge, seq_ramp_below_qual, seq_ramp_ready_vpp, seq_ramp_clk_out_runts).
-     - Qualification 0.130 to 0.184 Vpp over the corners, no edge below (extracted); a short first pulse at four corners and up to 33 short pulses on the slow ramp at ss_cold (rows buf_runts, buf_duty_runts, extracted). On the slow ramp READY comes on the 258th CLK_RAW edge at every corner, no counted edge lies below the qualification swing, and CLK_OUT has no runt (CI run of RUNID, seq_ramp, extracted).
+     - Qualification 0.130 to 0.184 Vpp over the corners, no edge below (extracted); a short first pulse at four corners and up to 33 short pulses on the slow ramp at ss_cold (rows buf_runts, buf_duty_runts, extracted). On the slow ramp READY comes on the 258th CLK_RAW edge at every corner, no counted edge lies below the qualification swing, and CLK_OUT has no runt (CI run of 072723e, seq_ramp, extracted).
      - Sequencer covered; the buffer's runts open (pending buf_runts, buf_duty_runts): a slicer with an amplitude detector and a whole-pulse latch met them on its schematic (design notes, attempt 9), not drawn yet
    * - R7
      - BOOST falls on the gate's edge and steps XG's DC.
@@ -85,36 +85,36 @@ low the method.
      - High
      - Take them from the core's netlist at each corner.
      - agree: the model's .ac against the transistors' at start-up bias, both speeds, every corner (rows agree_normal, agree_fast).
-     - C_XG, C_S, G_S and RB come from the core's two-port admittance at XG and S (gm taken out), gm from two operating points: Rneg within 0.03 to 0.71 % (normal) and 1.41 to 1.70 % (fast) of the transistors' (CI run of RUNID).
+     - C_XG, C_S, G_S and RB come from the core's two-port admittance at XG and S (gm taken out), gm from two operating points: Rneg within 0.03 to 0.71 % (normal) and 1.41 to 1.70 % (fast) of the transistors' (CI run of 072723e).
      - Covered
    * - R10
      - The hot swing overruns the 3 uW drive level.
      - Low (stretch row)
      - Swing flattened over temperature (R5).
      - drive_level (model, regulate bench, every corner).
-     - 1.57 to 2.51 uW (ss_hot) against 3 uW (CI run of RUNID).
+     - 1.57 to 2.51 uW (ss_hot) against 3 uW (CI run of 072723e).
      - Covered
    * - R11
      - Start-up measured on the enable kick.
      - Medium
      - Model start-up benches begin at XG's bias; wake reports the kick apart.
      - wake prints kick_mvpp; the model's start-up begins with XG on its bias and 1 uV of motional swing.
-     - Kick 9 to 69 uVpp over the crossings and corners (doc/corner-crossings.md); 3.6 to 139 uVpp over the five corners (CI run of RUNID, wake). The model is never powered up from its clamps: its start-up takes the bias settling from the santos_bias run and adds it.
+     - Kick 9 to 69 uVpp over the crossings and corners (doc/corner-crossings.md); 3.6 to 139 uVpp over the five corners (CI run of 072723e, wake). The model starts with the bias settled and adds the bias settling from the santos_bias run; its operating point takes BOOST at FAST's level, and the startup bench fails a swing over twice the preset 20 us in: 1.1 to 1.5 uVpp at every corner and speed (CI run of 072723e, startup). A kick of the boost leg at t = 0 had shortened the fast start-up by 36 us at tt before (design notes).
      - Covered
    * - R12
      - The model cannot place the boost release.
      - High
      - A buffer element with the qualification swing and delay of santos_buf.
      - startup at fast speed: the XG swing where BOOST falls, against the buffer's qualification swing from the same run.
-     - BOOST falls at 0.146 to 0.211 Vpp, 1.13 to 1.15 times the qualification swing of 0.129 to 0.187 Vpp, 256 edges after it (CI run of RUNID, startup, model with santos_buf extracted).
+     - BOOST falls at 0.146 to 0.211 Vpp, 1.13 to 1.15 times the qualification swing of 0.129 to 0.187 Vpp, 256 edges after it (CI run of 072723e, startup, model with santos_buf extracted).
      - Covered
    * - R13
      - CI time has no margin.
      - Medium
      - Budgets per bench; make test prints each bench's wall time and core-seconds.
      - tools/bench_times.py after every signoff run of make test.
-     - 10,674 core-seconds against 11,000, make test 1,443 s, CI 25 min (fresh-clone CI of 94f75f8, extracted).
-     - Met with 3 % of the budget left; the model's share is open (R23)
+     - 11,218 core-seconds against 14,000, make test 1,575 s, CI 27 min (fresh-clone CI of 072723e, extracted); 9,656 and 1,353 s in the run before (a4810b2).
+     - Met; the 10 MHz range's share is for the later work
    * - R14
      - The voltage preset in series with Cs left XG 0.26 V above its bias for 15 us.
      - Medium
@@ -127,7 +127,7 @@ low the method.
      - Medium
      - idd's swing as a row at every corner.
      - Row swing_transistors (0.4 to 0.8 Vpp).
-     - 0.521 (ff_cold) to 0.628 Vpp over the five corners, fitted from 10 us after the preset (R30; CI run of RUNID, extracted).
+     - 0.521 (ff_cold) to 0.628 Vpp over the five corners, fitted from 10 us after the preset (R30; CI run of 072723e, extracted).
      - Covered
    * - R16
      - A note blamed the kit's deep n-well diode for 0.33 uA.
@@ -183,8 +183,8 @@ low the method.
      - Medium
      - Mismatch decks of 30 s or less; ngspice's default reltol of 1e-3 (the run bench's figures within 0.1 % of duty and 0.3 % of swing of 1e-4 at tt); run and reenable end a fixed time after READY (run: WAKE's timer preset nearer its trip point, EN falls 7.5 us after READY); idd and reenable lead the project's rows, since signoff starts runs in row order.
      - tools/bench_times.py in make test.
-     - 10,674 core-seconds in all against 11,000 (17,387 before), make test 1,443 s, CI 25 min (fresh-clone CI of 94f75f8); run 3,395, idd 2,029, reenable 1,759 the largest; mismatch samples up to 28 s (reg_detect) and 40 s (buf_mismatch, over the 30 s asked) (extracted). The model's benches (3,500 in the plan) do not fit in the 3 % left.
-     - Met; the model's share is open
+     - 10,674 core-seconds in all against 11,000 (17,387 before), make test 1,443 s, CI 25 min (fresh-clone CI of 94f75f8); run 3,395, idd 2,029, reenable 1,759 the largest; mismatch samples up to 28 s (reg_detect) and 40 s (buf_mismatch, over the 30 s asked) (extracted). With the model: its 85 regulate runs take their parameters from operating points of about 4 s and run 250 us of model at a 2 ns step, 616 core-seconds in all; startup 864, agree 27 (fresh-clone CI of 072723e).
+     - Met; buf_mismatch's samples still take up to 37 s
    * - R24
      - The MIM generator clamps CAV and Cx.
      - Medium
@@ -216,10 +216,10 @@ low the method.
    * - R29
      - The CI plan summed to 14,000 core-seconds, over 30 minutes at 7.4 busy cores; today's benches took 10,905 (run 3,343, idd 2,156, reenable 1,970, buf_duty 952).
      - Medium
-     - run ends at its marker (R27). idd searches with a first bracket of 0.50 and 0.74 Vpp (preset), inside the stretch where the growth rate falls near-linearly with the swing, and one regula falsi step: three runs of 12 us a corner against eight of 7 us, and at most two more if the bracket misses. buf_duty's slow ramp ends at 0.235 Vpp, 1.25 x the highest opening (27.9 us against 30 us); its start stays at 0.12 Vpp (design notes). make test prints the bench total against 10,000.
-     - tools/bench_times.py on the run folders of signoff sim at tt (run, idd) and ss_cold (buf_duty), old and new.
-     - run 327 to 292 s a run; idd 337 to 239 s at tt (36 us simulated against 56 us), 1,322 core-seconds over the five corners; buf_duty 165 to 150 s at ss_cold and 189 to 159 s at ff_cold under different loads, of which the shorter ramp is about 5 s (same figures: runts_slow 33, slow_first_vpp 0.1835 Vpp at ss_cold; 1 and 0.1281 Vpp at ff_cold). Scaled to the CI run of 5b2abef: run about 2,990, idd about 1,530, buf_duty about 925, so today's benches come to about 9,900 core-seconds (extracted).
-     - Today's benches under the plan's line of 10,000 by about 100; make test whole waits for CI. The plan's total stays 14,000 against 13,320 for 30 minutes at 7.4 cores: about 600 to find in the model's and the 10 MHz lines
+     - run ends at its marker (R27). idd searches with a first bracket of 0.50 and 0.74 Vpp (preset), inside the stretch where the growth rate falls near-linearly with the swing, and one regula falsi step: three runs of 12 us a corner against eight of 7 us, and at most two more if the bracket misses. buf_duty's slow ramp ends at 0.235 Vpp, 1.25 x the highest opening (27.9 us against 30 us); its start stays at 0.12 Vpp (design notes). The model's parameters come from operating points and ac runs, with no stepped transient a run; the start-up runs stop on the envelope and save only it. make test prints the bench total against 14,000.
+     - tools/bench_times.py on the run folders of signoff sim at tt (run, idd) and ss_cold (buf_duty), old and new; the whole make test on a fresh clone.
+     - run 327 to 292 s a run; idd 337 to 239 s at tt (36 us simulated against 56 us), 1,322 core-seconds over the five corners; buf_duty 165 to 150 s at ss_cold and 189 to 159 s at ff_cold under different loads, of which the shorter ramp is about 5 s (same figures: runts_slow 33, slow_first_vpp 0.1835 Vpp at ss_cold; 1 and 0.1281 Vpp at ff_cold). Scaled to the CI run of 5b2abef: run about 2,990, idd about 1,530, buf_duty about 925, so today's benches come to about 9,900 core-seconds (extracted). The whole make test with the model and the flow: 11,218 core-seconds, 1,575 s, CI 27 min (fresh-clone CI of 072723e, /usr/bin first on PATH, empty HOME); 9,656 and 1,353 s in the run before (a4810b2).
+     - Met: 27 min with the model and the flow in (CI of 072723e); the 10 MHz range's 1,200 is for the later work
    * - R30
      - r14_xg_mean compared XG's early mean with the operating point; the swing is applied at once, so M1's rectification lifts XG and relaxes through RB, and idd fitted its growth rate over 2 to 7 us inside that transient.
      - Medium
@@ -233,7 +233,7 @@ low the method.
      - make all builds the sequencer and every cell's GDS; make creates .venv (python3 -m venv, then pip install pytest numpy matplotlib) when it is missing, and exports PATH with .venv/bin first to every recipe. .ci/run calls make venv.
      - A fresh clone with an empty HOME and PATH=/usr/bin:/bin:/usr/local/bin: make, then make pytest; a second fresh clone: make pytest alone.
      - make built the sequencer, four GDS and .venv, then ran the run bench at tt (both speeds, same figures as above); make pytest passed 49 tests, and in the second clone made .venv first (29 s in all).
-     - Covered; make test whole waits for CI
+     - Covered; make test whole passed on a fresh clone (CI of 072723e)
    * - S1
      - Re-enable while the crystal rings counts edges of a wrong bias.
      - Medium

@@ -54,8 +54,8 @@ datasheet's plots).
 
 ## Results
 
-Figures from the CI run of RUNID (`bash .ci/run` on a fresh clone, empty HOME, /usr/bin
-first on PATH, CIMIN min on 8 cores): `signoff run signoff/santos.toml` inside `make test`,
+Figures from the CI run of 072723e (`bash .ci/run` on a fresh clone, empty HOME, /usr/bin
+first on PATH, 27 min on 8 cores): `signoff run signoff/santos.toml` inside `make test`,
 which prints the table build/signoff/santos/spec/table.md. doc/datasheet.md cites the same
 run, with the margins, the project's own rows and the curves. santos_core, santos_bias,
 santos_reg and santos_buf are simulated from their extracted layouts (wiring capacitance,
@@ -66,17 +66,17 @@ corner and sample; the sequencer is its RTL, co-simulated.
 |---|---|---|---|---|
 | rneg_normal | >= 120 ohm | 160.9 (ss_cold); 160.9 to 190.7 | extracted | negres |
 | rneg_fast | >= 160 ohm | 198.0 (ff_cold); 198.0 to 214.2 | extracted | negres |
-| startup_fast | <= 2 ms | 0.971 (ss_cold); 0.903 to 0.971 | model | startup |
+| startup_fast | <= 2 ms | 1.008 (ff_cold); 0.939 to 1.008 | model | startup |
 | startup_normal | <= 5 ms | 1.371 (ss_cold); 1.075 to 1.371 | model | startup |
 | swing | 0.4 to 0.8 Vpp | 0.481 (ff_cold) to 0.595 (ff_hot) | model | regulate |
-| swing_mismatch | 0.4 to 0.8 Vpp | SWINGMCREADME | model | regulate, 16 samples a corner |
+| swing_mismatch | 0.4 to 0.8 Vpp | 0.445 (ff_cold) to 0.613 (ff_hot), mean +- 3 sigma | model | regulate, 16 samples a corner |
 | duty | 45 to 55 % | 47.7 (ff_cold, fast); 47.7 to 51.3 | extracted | run, both speeds |
 | idd_run | <= 300 uA | 105.8 uA at the regulated 0.528 Vpp (tt) | extracted | idd |
 | ipd | <= 1000 nA | 4.70 nA (ff_hot); 3.80 to 4.70 | extracted | pd, 125 C, 1.98 V |
 | osc_tt, osc | >= 100 | 152 gated cycles at every corner, both speeds (EN falls 7.5 us after READY, the run ends 0.6 us after EN) | extracted | run |
 | buf_start | <= 20 us | 0.98 us (ss_cold) | extracted | wake |
 | bias_start | <= 20 us | 5.19 us (ss_hot) | extracted | wake |
-| loop_settles | <= 2 % | 0.19 % (ss_cold) | model | startup |
+| loop_settles | <= 2 % | 0.18 % (ss_cold) | model | startup |
 | agree_normal, agree_fast | <= 10 % | 0.71 % (ss_cold), 1.70 % (ff_cold) | model and extracted | agree |
 | seq_bench, seq_reset | 0, 0 | 0, 0 | RTL in Icarus | seq |
 | flow_route | 0 | 0 | routed, sky130hd | flow |
@@ -98,9 +98,11 @@ Planted faults, each caught in the same run: M1's body on VSSA (rneg_fast), sant
 drawn at 5 um (the model's swing), MD's strap flipped in the layout (santos_core's LVS), EN
 straight into the gate latch (seq_bench).
 
-CI time: `make test` MAKETEST s and CORESEC core-seconds against the plan's 14,000, of which
-the model's benches take MODELSEC and the flow FLOWSEC (the same run; tools/bench_times.py
-prints each bench's wall time and core-seconds).
+CI time: `make test` 1,575 s and 11,218 core-seconds against the plan's 14,000, of which
+the model's benches take 1,507 (startup 864, regulate 616, agree 27) and the flow 103 s of
+wall time on up to four threads, which tools/bench_times.py counts as 103 (the same run;
+it prints each bench's wall time and core-seconds). The run before it (a4810b2, the same
+sources but for the start-up's boost fix) took 1,353 s and 9,656 core-seconds.
 
 Each drawn block's own configuration (`signoff run signoff/santos_BLOCK.toml`, extracted,
 five corners; the block fed from bench sources through real impedances):

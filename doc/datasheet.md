@@ -1,6 +1,6 @@
 # santos: 20 MHz one-pin Santos crystal oscillator for SKY130
 
-Datasheet. Every figure below comes from one run, the CI run of RUNID (`bash .ci/run` on a
+Datasheet. Every figure below comes from one run, the CI run of 072723e (`bash .ci/run` on a
 fresh clone, which runs `signoff run` on every configuration), unless a section names
 another, and each figure says whether it comes from the extracted layout, the schematic or
 the Verilog-A model. The curves are drawn by tools/datasheet_plots.py (`make plots`) from the
@@ -74,17 +74,17 @@ block simulations of the extracted blocks at the same corner (doc/model.md).
 |---|---|---|---|---|---|---|
 | Rneg at 20 MHz, normal speed | >= 120 ohm | 160.9 ohm | 40.9 ohm | ss_cold | extracted | negres |
 | Rneg at 20 MHz, fast start | >= 160 ohm | 198.0 ohm | 38.0 ohm | ff_cold | extracted | negres |
-| start-up, EN to 90 % of the swing, fast | <= 2 ms | 0.971 ms | 1.03 ms | ss_cold | model | startup |
+| start-up, EN to 90 % of the swing, fast | <= 2 ms | 1.008 ms | 0.992 ms | ff_cold | model | startup |
 | start-up, normal speed | <= 5 ms | 1.371 ms | 3.63 ms | ss_cold | model | startup |
 | regulated swing | 0.4 to 0.8 Vpp | 0.481 to 0.595 Vpp | 0.081 Vpp | ff_cold | model | regulate |
-| regulated swing, 3 sigma of mismatch | 0.4 to 0.8 Vpp | SWINGMC | SWINGMCMARGIN | SWINGMCCORNER | model, 16 samples a corner | regulate |
+| regulated swing, 3 sigma of mismatch | 0.4 to 0.8 Vpp | 0.445 to 0.613 Vpp | 0.045 Vpp | ff_cold | model, 16 samples a corner | regulate |
 | output duty cycle | 45 to 55 % | 47.7 to 51.3 % | 2.7 % | ff_cold, fast | extracted | run |
 | supply current, regulated, normal speed | <= 300 uA | 105.9 uA | 194 uA | tt | extracted | idd |
 | power-down current, 125 C, 1.98 V | <= 1000 nA | 4.7 nA | 995 nA | ff | extracted | pd |
 | gated output cycles, tt and every corner | >= 100 | 152 | 52 | every corner, both speeds | extracted | run |
 | buffer start-up | <= 20 us | 0.98 us | 19.0 us | ss_cold | extracted | wake |
 | bias start-up, PTAT cell included | <= 20 us | 5.19 us | 14.8 us | ss_hot | extracted | wake |
-| loop settles (envelope ripple, last quarter) | <= 2 % | 0.19 % | 1.81 % | ss_cold | model | startup |
+| loop settles (envelope ripple, last quarter) | <= 2 % | 0.18 % | 1.82 % | ss_cold | model | startup |
 | model against transistors, Rneg, normal | <= 10 % | 0.71 % | 9.3 % | ss_cold | model and extracted | agree |
 | model against transistors, Rneg, fast | <= 10 % | 1.70 % | 8.3 % | ff_cold | model and extracted | agree |
 | sequencer self-checking bench, failures | 0 | 0 | | | RTL, Icarus | seq |
@@ -131,9 +131,9 @@ The sequence of a start-up is timed below, from EN rising, at tt unless a range 
 | buffer's input settled at its trip point | 0.15 to 0.98 us | extracted, wake |
 | WAKE releases the sequencer's counter | 12.9 to 25.8 us | extracted, wake |
 | XG reaches the qualification swing, CLK_RAW starts | 0.13 to 0.19 Vpp | extracted, buf_qual |
-| READY, 256 edges later (12.8 us); CLK_OUT opens on a low phase | 0.77 ms fast, 1.01 ms normal | model, startup |
-| BOOST falls with READY; the boost leg ramps off | 2.5 us delay, 4.1 us ramp | extracted santos_bias, startup |
-| swing at 90 % of its final value | 0.90 ms fast, 1.14 ms normal | model, startup |
+| READY, 256 edges later (12.8 us); CLK_OUT opens on a low phase | 0.80 ms fast, 1.01 ms normal | model, startup |
+| BOOST falls with READY; the boost leg ramps off | 2.5 us delay, 4.1 us ramp (1.5 to 3.3 and 3.2 to 5.4 us over the corners) | extracted santos_bias, startup |
+| swing at 90 % of its final value | 0.94 ms fast, 1.14 ms normal | model, startup |
 
 FAST changes BOOST at once before READY and has no effect after it. When EN falls, the gate
 closes on CLK_RAW's next low phase, so the last CLK_OUT pulse is whole (24.0 to 25.4 ns, run,
@@ -154,11 +154,11 @@ that precedes the model's start (3.7 to 4.7 us, santos_bias extracted).
 
 | corner | fast start (ms) | normal (ms) | BOOST falls at (Vpp) | final swing (Vpp) | envelope ripple (%) |
 |---|---|---|---|---|---|
-| tt | 0.903 | 1.144 | 0.161 | 0.497 | 0.17 |
-| ss_cold | 0.971 | 1.371 | 0.211 | 0.491 | 0.19 |
-| ss_hot | 0.947 | 1.325 | 0.184 | 0.559 | 0.14 |
-| ff_cold | 0.962 | 1.075 | 0.146 | 0.481 | 0.17 |
-| ff_hot | 0.942 | 1.078 | 0.173 | 0.594 | 0.14 |
+| tt | 0.939 | 1.144 | 0.161 | 0.497 | 0.17 |
+| ss_cold | 0.992 | 1.371 | 0.211 | 0.491 | 0.18 |
+| ss_hot | 0.980 | 1.325 | 0.184 | 0.559 | 0.14 |
+| ff_cold | 1.008 | 1.075 | 0.146 | 0.481 | 0.17 |
+| ff_hot | 1.004 | 1.078 | 0.173 | 0.594 | 0.14 |
 
 BOOST falls just above the buffer's qualification swing (R12): the crystal grows by about
 15 % over the 256 counted edges at fast speed. The model's growth rate while the envelope
@@ -166,7 +166,17 @@ rises from 10 uV to 10 mV is compared below with the rate that the transistors' 
 resistance implies, (Rneg - Rs) / (2 Ls), with Rneg from the same run's .ac of the extracted
 blocks at start-up bias.
 
-GROWTHTABLE
+| corner | fast: model (1/ms) | fast: from Rneg (1/ms) | difference | normal: model (1/ms) | normal: from Rneg (1/ms) | difference |
+|---|---|---|---|---|---|---|
+| tt | 13.96 | 13.83 | +0.9 % | 11.15 | 11.22 | -0.6 % |
+| ss_cold | 13.82 | 13.71 | +0.8 % | 9.58 | 9.60 | -0.2 % |
+| ss_hot | 13.75 | 13.61 | +1.0 % | 9.75 | 9.77 | -0.2 % |
+| ff_cold | 12.71 | 12.54 | +1.4 % | 11.82 | 11.94 | -1.0 % |
+| ff_hot | 12.82 | 12.70 | +1.0 % | 11.84 | 11.96 | -1.0 % |
+
+The model grows within -1.0 to +1.4 % of the rate that Rneg implies at every corner and
+speed. In the same runs the swing 20 us after the start is 1.1 to 1.5 uVpp, so no start-up
+figure leans on a kick of the boost leg or of the enable (R11).
 
 ## 8. Regulation
 
@@ -188,7 +198,8 @@ measured, none is fitted to the transistor swing (doc/design-notes.md, model). T
 rises with temperature by 1.14 to 1.24 times from -40 to 125 C, because r = ITH/ITAIL falls
 with temperature (review R5). With 16 mismatch samples at each corner (the pair's offset,
 the ratio r and the MD:MS ratio of each sample from its own operating points) the swing's
-mean plus and minus three sigma stays within MCRANGE (model).
+mean plus and minus three sigma stays within 0.445 (ff_cold) and 0.613 Vpp (ff_hot) (model);
+the widest spread is at the cold corners, where r's own spread is largest (review R26).
 
 ![Regulated swing against temperature](swing_temperature.png)
 
@@ -219,7 +230,7 @@ and C2 alone take 7,400 um2. The sequencer routes on sky130_fd_sc_hd (flow bench
 ![santos_core](layout_santos_core.png) ![santos_bias](layout_santos_bias.png)
 ![santos_reg](layout_santos_reg.png) ![santos_buf](layout_santos_buf.png)
 
-The negative resistance against M1's gm (santos_core extracted, `make rneg-sweep`, RNEGRUN)
+The negative resistance against M1's gm (santos_core extracted, `make rneg-sweep` on 072723e)
 peaks at 209.7 to 234.4 ohm and stays at 167.7 ohm or more over the fast-start bias window of
 1.4 to 4.1 mS at tt, ss_hot and ff_cold.
 

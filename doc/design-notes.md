@@ -276,8 +276,9 @@ the last full sign-off run stand in README.md's table.
   ff, 125 C (0.2 pF, a weaker recharge); the slicer and detector on VA fed back into B
   through the rail (they moved to VD). Not drawn yet: its qualification at ff, -40 C has
   10 % margin and its duty sits high at ss, -40 C, both to be read again extracted. The
-  schematic is kept outside the repository until it is drawn, since the committed block
-  is the drawn one. Listed in signoff/pending (buf_runts, buf_duty_runts).
+  schematic was kept outside the repository until it is drawn, since the committed block
+  is the drawn one; that copy did not reach the next machine, so it is to be rebuilt from
+  this note. Listed in signoff/pending (buf_runts, buf_duty_runts).
 
 ### Sequencer (santos_seq)
 - **CLK_OUT unknown after reset while CLK_RAW is high.** The gate latch had no reset and is
@@ -336,7 +337,7 @@ the last full sign-off run stand in README.md's table.
   drive level were the same within 0.01 % and 0.1 %, runs at 2 ns in half the time.
 - **ngspice's `ac lin 2` gives one point**, so the parameter deck uses three points from
   1 to 20 MHz (tool trap, not a design failure).
-- Observation: the model regulates 4 to 8 % below the transistors (section 2 of
+- Observation: the model regulates 4 to 8 % below the transistors (section 8 of
   doc/datasheet.md). Its Vittoz threshold, where mean I5 reaches ITH, is 0.417 Vpp at tt
   against 0.4375 Vpp from reg_detect on the transistors, and it holds the swing where IDET
   has taken 73 % of IREF (3.6 of 4.9 uA, scratch run of the regulate deck at tt). It was kept
