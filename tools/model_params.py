@@ -132,40 +132,9 @@ echo "vgs_n2 = $&vgs_n2"
 echo "vmd_n2 = $&vmd_n2"
 alter ixtra dc = 0
 
-* two-port of XG and S at 20 MHz; the attenuator at 1 and 20 MHz; the averaging
+* two-port of XG and S at 20 MHz with the attenuator at 1 and 20 MHz; the averaging
 * node, RN CN at 1 MHz; Cs at 20 MHz
-alter iax ac = 1
-ac lin 3 1e6 20e6
-let vx = v(xg)
-let vs = v(xcore.s)
-let h5 = mag(v(xreg.v5) / v(xg))
-let zxx_re = real(vx[2])
-let zxx_im = imag(vx[2])
-let zsx_re = real(vs[2])
-let zsx_im = imag(vs[2])
-let h5a = h5[2]
-let h5b = h5[0]
-echo "zxx_re = $&zxx_re"
-echo "zxx_im = $&zxx_im"
-echo "zsx_re = $&zsx_re"
-echo "zsx_im = $&zsx_im"
-echo "h5_20mhz = $&h5a"
-echo "h5_1mhz = $&h5b"
-alter iax ac = 0
-alter ias ac = 1
-ac lin 3 1e6 20e6
-let vx = v(xg)
-let vs = v(xcore.s)
-let zxs_re = real(vx[2])
-let zxs_im = imag(vx[2])
-let zss_re = real(vs[2])
-let zss_im = imag(vs[2])
-echo "zxs_re = $&zxs_re"
-echo "zxs_im = $&zxs_im"
-echo "zss_re = $&zss_re"
-echo "zss_im = $&zss_im"
-alter ias ac = 0
-alter iav ac = 1
+{two_port_normal}alter iav ac = 1
 ac lin 3 1e6 20e6
 let yav = 1 / v(xreg.d5)
 let yav_re = real(yav[0])
@@ -207,33 +176,7 @@ let vgs_f2 = v(xg) - v(xcore.s)
 echo "i_m1_f2 = $&i_m1_f2"
 echo "vgs_f2 = $&vgs_f2"
 alter ixtra dc = 0
-alter iax ac = 1
-ac lin 3 1e6 20e6
-let vx = v(xg)
-let vs = v(xcore.s)
-let fzxx_re = real(vx[2])
-let fzxx_im = imag(vx[2])
-let fzsx_re = real(vs[2])
-let fzsx_im = imag(vs[2])
-echo "fzxx_re = $&fzxx_re"
-echo "fzxx_im = $&fzxx_im"
-echo "fzsx_re = $&fzsx_re"
-echo "fzsx_im = $&fzsx_im"
-alter iax ac = 0
-alter ias ac = 1
-ac lin 3 1e6 20e6
-let vx = v(xg)
-let vs = v(xcore.s)
-let fzxs_re = real(vx[2])
-let fzxs_im = imag(vx[2])
-let fzss_re = real(vs[2])
-let fzss_im = imag(vs[2])
-echo "fzxs_re = $&fzxs_re"
-echo "fzxs_im = $&fzxs_im"
-echo "fzss_re = $&fzss_re"
-echo "fzss_im = $&fzss_im"
-alter ias ac = 0
-alter vbst dc = 0
+{two_port_fast}alter vbst dc = 0
 
 * the pair: M5's gate forced 0, 6 mV and 350 mV above M4's
 alter rf5 = 1
@@ -267,6 +210,30 @@ echo "idet_b = $&idet_b"
 .endc
 .end
 """
+
+
+def two_port_runs(prefix, extra=""):
+    """Control lines of the two .ac runs with 1 A into XG, then into S: the impedances
+    zxx, zsx, zxs and zss at 20 MHz (index 2 of 1, 10.5 and 20 MHz), named with prefix.
+    extra is evaluated in the first run."""
+    lines = []
+    for source, col in (("iax", "x"), ("ias", "s")):
+        lines += [f"alter {source} ac = 1", "ac lin 3 1e6 20e6", "let vx = v(xg)", "let vs = v(xcore.s)"]
+        for node, row in (("vx", "x"), ("vs", "s")):
+            for part in ("re", "im"):
+                name = f"{prefix}z{row}{col}_{part}"
+                lines += [f"let {name} = {'real' if part == 're' else 'imag'}({node}[2])",
+                          f'echo "{name} = $&{name}"']
+        if source == "iax" and extra:
+            lines.append(extra)
+        lines.append(f"alter {source} ac = 0")
+    return "\n".join(lines) + "\n"
+
+
+ATTENUATOR = "\n".join([
+    "let h5 = mag(v(xreg.v5) / v(xg))", "let h5a = h5[2]", "let h5b = h5[0]",
+    'echo "h5_20mhz = $&h5a"', 'echo "h5_1mhz = $&h5b"'])
+
 
 OP_NAMES = ["i_m1_n", "iref_n", "vgs_n", "vs_n", "vxg_n", "vmd_n", "viref_n", "itail", "ith", "i5_0",
             "idet_0", "dx_n", "i_m1_n2", "vgs_n2", "vmd_n2", "zxx_re", "zxx_im", "zsx_re", "zsx_im",
@@ -355,7 +322,8 @@ def operating_points(folder):
     vdd = float(os.environ["SIGNOFF_VDD"])
     ut = thermal_voltage()
     out = spice.run(folder, "op", deck_head("santos model parameters at start-up bias")
-                    + OP_DECK.format(wires=wire_loads(), vdd=vdd))
+                    + OP_DECK.format(wires=wire_loads(), vdd=vdd, two_port_normal=two_port_runs("", ATTENUATOR),
+                                  two_port_fast=two_port_runs("f")))
     v = spice.values(out, OP_NAMES)
     m.ensure(v["iref_n"] > 0 and v["i_m1_n"] > 0 and v["itail"] > 0 and v["ith"] > 0,
              "a bias current at start-up is not positive")
