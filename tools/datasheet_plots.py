@@ -9,7 +9,6 @@
 # of both on every plot, OUT the folder of the PNG files. Each figure is read where its bench printed it;
 # a missing one stops the script.
 
-import re
 import sys
 from pathlib import Path
 
@@ -19,21 +18,20 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure as m  # noqa: E402
+import spice  # noqa: E402
 
 CORNERS = [("tt", 27), ("ss_cold", -40), ("ss_hot", 125), ("ff_cold", -40), ("ff_hot", 125)]
 STYLE = {"tt": "k", "ss": "tab:blue", "ff": "tab:red"}
 
 
-def printed(path):
-    """The `name = number` lines of a bench's log, as a dict."""
+def printed(path, names):
+    """The `name = number` lines of a bench's log, for each of names."""
     m.ensure(path.is_file(), f"{path}: no such file")
-    return {k: float(v) for k, v in re.findall(r"^(\w+) = ([-+0-9.eE]+)$", path.read_text(), re.M)}
+    return spice.values(path.read_text(), names)
 
 
-def figure_of(run, bench, corner, name, log="command.log"):
-    values = printed(run / "spec" / bench / corner / log)
-    m.ensure(name in values, f"{bench} at {corner} printed no {name}")
-    return values[name]
+def figure_of(run, bench, corner, name):
+    return printed(run / "spec" / bench / corner / "command.log", [name])[name]
 
 
 def finish(fig, ax, label, source, path):
@@ -48,7 +46,7 @@ def finish(fig, ax, label, source, path):
 def startup(run, label, out):
     fig, ax = plt.subplots(figsize=(6.4, 3.6))
     for speed, colour in (("fast", "tab:red"), ("normal", "tab:blue")):
-        log = printed(run / "spec" / "startup" / "tt" / "command.log")
+        log = printed(run / "spec" / "startup" / "tt" / "command.log", [f"{speed}_t_end_ms", f"t_{speed}_ms"])
         d = m.read_wrdata(run / "spec" / "startup" / "tt" / f"{speed}.txt", ["env", "pdrv"])
         keep = (d["time"] <= 1e-3 * log[f"{speed}_t_end_ms"]) & (d["env"] > 0)
         ax.semilogy(1e3 * d["time"][keep], 2 * d["env"][keep], colour,
@@ -98,10 +96,9 @@ def rneg_gm(sweep, label, out):
 def duty_swing(run, label, out):
     fig, ax = plt.subplots(figsize=(6.4, 3.6))
     for corner, _ in CORNERS:
-        values = printed(run / "spec" / "buf_duty" / corner / "post.log")
         sw = [200, 300, 400, 550, 800]
-        m.ensure(all(f"vpp_{s}" in values and f"duty_pct_{s}" in values for s in sw),
-                 f"buf_duty at {corner}: a swing or duty is missing")
+        values = printed(run / "spec" / "buf_duty" / corner / "post.log",
+                         [f"{k}_{s}" for s in sw for k in ("vpp", "duty_pct")])
         ax.plot([values[f"vpp_{s}"] for s in sw], [values[f"duty_pct_{s}"] for s in sw], marker="o",
                 color=STYLE[corner[:2]], ls="-" if corner.endswith("cold") or corner == "tt" else "--", label=corner)
     ax.axhspan(45, 55, color="0.92", zorder=0)

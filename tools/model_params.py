@@ -381,20 +381,8 @@ VBST   bst_s  0      pwl(0 {vdd} {t_boost} {vdd} {t_boost_end} 0)
 RBST   bst_s  boost  1k
 XDUT   vdda 0 en hold boost ena iref vgb itail ith wake  santos_bias
 
-*---- next stages, as in benches/bias_start.sp ----
-VMIREF iref   iref_d 0
-XMD    iref_d iref_d 0 0  sky130_fd_pr__nfet_01v8  w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XRN    iref_d gs     0    sky130_fd_pr__res_high_po  w=0.69 l=216
-XCN    gs     0      sky130_fd_pr__cap_mim_m3_1  w=22.2 l=22.2
-XRB    vgb    xg     0    sky130_fd_pr__res_high_po  w=0.35 l=501
-CXG    xg     0      6.5p
-XMTD1  itail  itail  0 0  sky130_fd_pr__nfet_01v8  w=8 l=12 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMTD2  itail  itail  0 0  sky130_fd_pr__nfet_01v8  w=8 l=12 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMTD3  itail  itail  0 0  sky130_fd_pr__nfet_01v8  w=8 l=12 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMTD4  itail  itail  0 0  sky130_fd_pr__nfet_01v8  w=8 l=12 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMX    ith    ith    0 0  sky130_fd_pr__nfet_01v8  w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-CENA   ena    0      60f
-CWAKE  wake   0      5f
+*---- next stages ----
+.include {root}/benches/bias_loads.spice
 
 .option method=gear
 .tran 5n {t_stop} 0 20n
@@ -415,7 +403,7 @@ def bias_transient(folder):
     straight ramp."""
     vdd = float(os.environ["SIGNOFF_VDD"])
     spice.run(folder, "bias", deck_head("santos_bias: wake and boost ramp") + BIAS_DECK.format(
-        vdd=vdd, t_boost=T_BOOST, t_boost_end=T_BOOST + 1e-9, t_stop=T_BOOST + 10e-6))
+        root=ROOT, vdd=vdd, t_boost=T_BOOST, t_boost_end=T_BOOST + 1e-9, t_stop=T_BOOST + 10e-6))
     d = m.read_wrdata(folder / "bias.txt", ["en", "iref", "wake"])
     t, iref = d["time"], d["iref"]
     t_en = m.edges(t, d["en"], vdd / 2)[0]

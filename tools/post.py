@@ -16,6 +16,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure as m  # noqa: E402
+import spice  # noqa: E402
 
 F0 = 20e6
 
@@ -47,22 +48,6 @@ def gated_output(t, clk_out, vdd, period):
 SETTLED = 10e-6
 
 
-def printed(path, names):
-    """Values that a deck printed as `name = number` in its log, by name."""
-    m.ensure(path.is_file(), f"{path}: no such file")
-    found = {}
-    for line in path.read_text().splitlines():
-        key, _, value = line.partition(" = ")
-        if key.strip() in names:
-            try:
-                found[key.strip()] = float(value)
-            except ValueError:
-                m.ensure(False, f"{path}: not a number: {line.strip()[:60]}")
-    missing = [n for n in names if n not in found]
-    m.ensure(not missing, f"{path}: no line for {', '.join(missing)}")
-    return found
-
-
 def window_mean(t, v, t_from, width=1e-6):
     """Mean of v over [t_from, t_from + width]."""
     m.ensure(t[0] <= t_from and t_from + width <= t[-1], f"no data over {t_from:g} s + {width:g} s")
@@ -72,7 +57,8 @@ def window_mean(t, v, t_from, width=1e-6):
 def run(folder):
     vdd = float(os.environ["SIGNOFF_VDD"])
     d = m.read_wrdata(folder / "run.txt", ["xg", "clk_raw", "clk_out", "ready", "en", "ena", "wake"])
-    deck = printed(folder / "run.log", ["t_gate_us", "t_tail_us"])
+    m.ensure((folder / "run.log").is_file(), f"{folder / 'run.log'}: no such file")
+    deck = spice.values((folder / "run.log").read_text(), ["t_gate_us", "t_tail_us"])
     t = d["time"]
     up_raw, _ = m.edges(t, d["clk_raw"], vdd / 2)
     m.ensure(np.count_nonzero(up_raw >= SETTLED) > 10, f"CLK_RAW made {len(up_raw)} rising edges, "
