@@ -6,7 +6,7 @@ santos design review
 
 Every finding of the design reviews of the plan (R1 to R13), of the first whole circuit
 (R14 to R21), of the layout and model plan (R22 to R26), of the drawn circuit and the plan's
-new parts (R27 to R31) and of the second review (S1 to S3) is listed below with its failing case, its
+new parts (R27 to R31), of the documents (R32) and of the second review (S1 to S3) is listed below with its failing case, its
 severity, the fix, the test or run that covers it and its result. "signoff run" is ``signoff run signoff/santos.toml`` at every
 corner and "signoff sim X" one bench; each result says whether it is schematic or
 extracted. High severity breaks a binding row, medium a project row or a later part,
@@ -240,6 +240,13 @@ low the method.
      - A fresh clone with an empty HOME and PATH=/usr/bin:/bin:/usr/local/bin: make, then make pytest; a second fresh clone: make pytest alone.
      - make built the sequencer, four GDS and .venv, then ran the run bench at tt (both speeds, same figures as above); make pytest passed 49 tests, and in the second clone made .venv first (29 s in all).
      - Covered; make test whole passed on a fresh clone (CI of 072723e)
+   * - R32
+     - Documents said CLK_OUT's duty right after READY stays centred; with mismatch, CLK_RAW's off-centre duty (buf_duty_mismatch) passes the gate.
+     - Low
+     - The claim narrowed to the case without mismatch.
+     - None: no bench runs CLK_OUT with mismatch.
+     - None
+     - Open with buf_duty_mismatch
    * - S1
      - Re-enable while the crystal rings counts edges of a wrong bias.
      - Medium

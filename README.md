@@ -107,11 +107,14 @@ reference document's figures at 20 MHz (phase_noise_reference); the buffer's fir
 qualification is shorter than 40 % of the period at four corners (buf_runts: one runt at
 each), the slow ramp gives short low pulses just above the opening (buf_duty_runts, up to
 33 at ss_cold), and its duty at 1.1 times the qualification swing reaches 55.3 % in one
-mismatch sample of 16 (buf_duty_mismatch). The gated CLK_OUT is not affected: its duty stays
-inside 47.7 to 51.3 %, and on a slow ramp the sequencer counts no edge below the
-qualification swing (seq_ramp). Nine attempts on the buffer are recorded in
-doc/design-notes.md; the ninth (a slicer, an amplitude detector and a latch that passes only
-whole pulses) met every buffer row on its schematic and is not drawn yet.
+mismatch sample of 16 (buf_duty_mismatch). Without mismatch the gated CLK_OUT is not
+affected: its duty stays inside 47.7 to 51.3 %, and on a slow ramp the sequencer counts no
+edge below the qualification swing (seq_ramp). With mismatch it is affected: CLK_OUT opens at
+1.1 to 1.4 times the qualification swing, where a sample's CLK_RAW duty can lie outside 45 to
+55 % (buf_duty_mismatch), so at ss_cold the first CLK_OUT cycles after READY can lie outside
+45 to 55 % too. Nine attempts on the buffer are recorded in doc/design-notes.md; the ninth
+(a slicer, an amplitude detector and a latch that passes only whole pulses) met every buffer
+row on its schematic and is not drawn yet.
 
 Planted faults, each caught in the same run: M1's body on VSSA (rneg_fast), santos_reg's CC
 drawn at 5 um (the model's swing), MD's strap flipped in the layout (santos_core's LVS), EN

@@ -396,10 +396,13 @@ peaks at 209.7 to 234.4 ohm and stays at 167.7 ohm or more over the fast-start b
   four corners (one runt each, buf_runts), a slow ramp through the opening gives up to 33
   short pulses at ss_cold (buf_duty_runts), and one of 16 mismatch samples reaches 55.3 %
   duty at 1.1 times its qualification swing (buf_duty_mismatch), all on the extracted
-  buffer. The sequencer does not pass them on: CLK_OUT opens 256 edges later, at 1.1 to 1.4
-  times the qualification swing, and its duty stays at 47.7 to 51.3 %, and on the slow ramp
-  READY still comes on the 258th edge with no edge below qualification. A buffer with a
-  slicer and an amplitude detector is planned to close them.
+  buffer. Without mismatch the sequencer does not pass them on: CLK_OUT opens 256 edges
+  later, at 1.1 to 1.4 times the qualification swing, its duty stays at 47.7 to 51.3 %, and
+  on the slow ramp READY still comes on the 258th edge with no edge below qualification. With
+  mismatch it can: where CLK_OUT opens, a sample's CLK_RAW duty can still lie outside 45 to
+  55 % (buf_duty_mismatch) and the gate passes it unchanged, so at ss_cold the first CLK_OUT
+  cycles after READY can lie outside 45 to 55 % as well. A buffer with a slicer and an
+  amplitude detector is planned to close them.
 - The duty of CLK_RAW against the swing, for the buffer alone, is shown below (buf_duty,
   extracted).
 
